@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# Makefile   simulation and sign-off of tsushuntmod
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/tsushuntmod.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := modulator cbuf_rin cbuf_cmrr cbuf_step cbuf_startup cbuf_cmfb cbuf_icm gmint_cmfb offset
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+PYTHON  ?= python3
+
+.PHONY: sim-typ corners mismatch unit signoff test clean
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+sim-typ:
+	signoff sim $(CONFIG) modulator --corner tt
+
+corners:
+	@for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+mismatch:
+	signoff sim $(CONFIG) cbuf_cmrr --corner tt --samples 30
+	signoff sim $(CONFIG) offset --corner tt --samples 30
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build
