@@ -1,0 +1,68 @@
+* cbuf_cmrr   buffer current CMRR at 1 kHz
+* ---------------------------------------------------------------------------
+* cbuf_cmrr.sp   current CMRR, one mismatch sample
+* ---------------------------------------------------------------------------
+.include cells/bias.spice
+.include cells/cbuf.spice
+
+* ---------------------------------------------------------------------------
+* Supply and reference
+* ---------------------------------------------------------------------------
+Vdd    vdd 0 {vdd}
+Vbg    bg  0      1.2
+XRbias bg  rsense 0 sky130_fd_pr__res_high_po w=1 l=368
+Vsense rsense 0   0
+Fcopy  vdd ibias  Vsense 1
+Xbias  vdd 0 ibias ib_cbuf ib_gm ib_dac ib_trim bias
+Vgm    ib_gm   vdd 0
+Vdac   ib_dac  vdd 0
+Vtrim  ib_trim vdd 0
+
+* ---------------------------------------------------------------------------
+* Shunt, input resistors and drive
+* ---------------------------------------------------------------------------
+XRinp  0 pinp 0 sky130_fd_pr__res_high_po w=1 l=61.3
+XRinn  0 pinn 0 sky130_fd_pr__res_high_po w=1 l=61.3
+Idrvp  0 pinp  dc 0 ac 1u
+Idrvn  0 pinn  dc 0 ac 1u
+Vamp   pinp inp 0
+Vamn   pinn inn 0
+
+* ---------------------------------------------------------------------------
+* Buffer and integrator load
+* ---------------------------------------------------------------------------
+Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+Vmeasp outp loadp 0
+Vmeasn outn loadn 0
+XC1a   loadp loadn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XC1b   loadn loadp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+Cnextp outp 0 1p
+Cnextn outn 0 1p
+
+* DC servo, open above a nanohertz, holds the integrator at its mean op
+Eservo err 0 outp outn 1
+Rservo err hold 1G
+Cservo hold 0 1
+Gservp 0 inp hold 0 1e-4
+Gservn inn 0 hold 0 1e-4
+
+.control
+set num_threads=1
+save i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn)
+
+* Both gains use currents at the buffer pins and the output current through C1.
+* A_dd = (io_p - io_n) / (ii_p - ii_n), A_cd = (io_p - io_n) / ((ii_p + ii_n) / 2),
+* so a perfect common-mode drive with no differential output gives infinite CMRR.
+alter @Idrvn[acmag] = -1u
+ac lin 1 1k 1k
+let add = mag((i(Vmeasp)-i(Vmeasn))/(i(Vamp)-i(Vamn)))
+set add_val = $&add
+alter @Idrvn[acmag] = 1u
+ac lin 1 1k 1k
+let acd = mag((i(Vmeasp)-i(Vmeasn))/((i(Vamp)+i(Vamn))/2))
+set acd_val = $&acd
+let cmrr = 20*log10($add_val/$acd_val)
+echo "gain_dd = $add_val"
+echo "cmrr_db = $&cmrr"
+.endc
+.end

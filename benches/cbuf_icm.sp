@@ -1,0 +1,84 @@
+* cbuf_icm   input common-mode loop phase margin
+* ---------------------------------------------------------------------------
+* cbuf_icm.sp   input common-mode loop gain, Tian probe
+* ---------------------------------------------------------------------------
+.include cells/bias.spice
+.include cells/cbuf.spice
+
+* ---------------------------------------------------------------------------
+* Supply and reference
+* ---------------------------------------------------------------------------
+Vdd    vdd 0 {vdd}
+Vbg    bg  0      1.2
+XRbias bg  rsense 0 sky130_fd_pr__res_high_po w=1 l=368
+Vsense rsense 0   0
+Fcopy  vdd ibias  Vsense 1
+Xbias  vdd 0 ibias ib_cbuf ib_gm ib_dac ib_trim bias
+Vgm    ib_gm   vdd 0
+Vdac   ib_dac  vdd 0
+Vtrim  ib_trim vdd 0
+
+* ---------------------------------------------------------------------------
+* Shunt and input resistors
+* ---------------------------------------------------------------------------
+XRinp  0 inp 0 sky130_fd_pr__res_high_po w=1 l=61.3
+XRinn  0 inn 0 sky130_fd_pr__res_high_po w=1 l=61.3
+
+* ---------------------------------------------------------------------------
+* Buffer and integrator load
+* ---------------------------------------------------------------------------
+Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+Cnextp outp 0 1p
+Cnextn outn 0 1p
+
+* DC servo, open above a nanohertz, holds the integrator at its mean op
+Eservo err 0 outp outn 1
+Rservo err hold 1G
+Cservo hold 0 1
+Gservp 0 inp hold 0 1e-4
+Gservn inn 0 hold 0 1e-4
+
+* ---------------------------------------------------------------------------
+* Loop break
+* ---------------------------------------------------------------------------
+* The input common-mode loop closes through the gates of MN1 and MN2, which are
+* tied across to the fold nodes. Both gate lines are broken by matched probes
+* driven in common mode, so the differential positive-feedback path stays out.
+* MN1 and MN2 are switched off below and rebuilt here at the same size, so they
+* must follow any change of W or L in the cell.
+Vtian  xdut.fold2 gate1 dc 0 ac 0
+Itian  0 xdut.fold2 dc 0 ac 0
+Vtian2 xdut.fold1 gate2 dc 0 ac 0
+Itian2 0 xdut.fold1 dc 0 ac 0
+XMN1r  xdut.fold1 gate1 inp 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMN2r  xdut.fold2 gate2 inn 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+.control
+set num_threads=1
+save v(xdut.fold2) i(Vtian)
+alter @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[m] = 1e-9
+alter @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[m] = 1e-9
+
+* Tian probe, voltage then current injection
+alter @Vtian[acmag] = 1
+alter @Vtian2[acmag] = 1
+ac dec 20 1k 10g
+alter @Vtian[acmag] = 0
+alter @Vtian2[acmag] = 0
+alter @Itian[acmag] = 1
+alter @Itian2[acmag] = 1
+ac dec 20 1k 10g
+let loop = -1/(1-1/(2*(ac1.i(Vtian)*ac2.v(xdut.fold2)-ac1.v(xdut.fold2)*ac2.i(Vtian))+ac1.v(xdut.fold2)+ac2.i(Vtian)))
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac ugf_hz when loopdb=0 fall=1
+meas ac phase_ugf find loopph when loopdb=0 fall=1
+let dcgain = loopdb[0]
+let pm = 180 + phase_ugf
+echo "loop_dc_db = $&dcgain"
+echo "ugf_hz = $&ugf_hz"
+echo "pm_deg = $&pm"
+.endc
+.end

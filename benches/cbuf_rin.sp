@@ -1,0 +1,79 @@
+* cbuf_rin   buffer input resistance at 1 kHz
+* ---------------------------------------------------------------------------
+* cbuf_rin.sp   differential and common-mode input resistance
+* ---------------------------------------------------------------------------
+.include cells/bias.spice
+.include cells/cbuf.spice
+
+* ---------------------------------------------------------------------------
+* Supply and reference
+* ---------------------------------------------------------------------------
+Vdd    vdd 0 {vdd}
+Vbg    bg  0      1.2
+XRbias bg  rsense 0 sky130_fd_pr__res_high_po w=1 l=368
+Vsense rsense 0   0
+Fcopy  vdd ibias  Vsense 1
+Xbias  vdd 0 ibias ib_cbuf ib_gm ib_dac ib_trim bias
+Vgm    ib_gm   vdd 0
+Vdac   ib_dac  vdd 0
+Vtrim  ib_trim vdd 0
+
+* ---------------------------------------------------------------------------
+* Shunt, input resistors and drive
+* ---------------------------------------------------------------------------
+Vshunt shunt 0   0
+XRinp  shunt pinp 0 sky130_fd_pr__res_high_po w=1 l=61.3
+XRinn  shunt pinn 0 sky130_fd_pr__res_high_po w=1 l=61.3
+Idrvp  0 pinp  dc 0 ac 1u
+Idrvn  0 pinn  dc 0 ac 1u
+Vamp   pinp inp 0
+Vamn   pinn inn 0
+
+* ---------------------------------------------------------------------------
+* Buffer and integrator load
+* ---------------------------------------------------------------------------
+Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+Cnextp outp 0 1p
+Cnextn outn 0 1p
+
+* DC servo, open above a nanohertz, holds the integrator at its mean op
+Eservo err 0 outp outn 1
+Rservo err hold 1G
+Cservo hold 0 1
+Gservp 0 inp hold 0 1e-4
+Gservn inn 0 hold 0 1e-4
+
+.control
+set num_threads=1
+save v(inp) v(inn) i(Vamp) i(Vamn)
+
+* differential drive
+alter @Idrvn[acmag] = -1u
+alter Vshunt dc = 0
+ac lin 1 1k 1k
+let rind = real((v(inp)-v(inn))/(i(Vamp)-i(Vamn)))
+set rind_val = $&rind
+alter Vshunt dc = -0.05
+ac lin 1 1k 1k
+let rindneg = real((v(inp)-v(inn))/(i(Vamp)-i(Vamn)))
+set rindneg_val = $&rindneg
+alter Vshunt dc = 0.05
+ac lin 1 1k 1k
+let rindpos = real((v(inp)-v(inn))/(i(Vamp)-i(Vamn)))
+set rindpos_val = $&rindpos
+
+* common-mode drive
+alter @Idrvn[acmag] = 1u
+alter Vshunt dc = 0
+ac lin 1 1k 1k
+let rinc = mag(v(inp)/i(Vamp))
+set rinc_val = $&rinc
+
+echo "rind_ohm = $rind_val"
+echo "rind_cmneg_ohm = $rindneg_val"
+echo "rind_cmpos_ohm = $rindpos_val"
+echo "rinc_ohm = $rinc_val"
+.endc
+.end

@@ -1,0 +1,69 @@
+* cbuf_startup   buffer start-up after a supply ramp
+* ---------------------------------------------------------------------------
+* cbuf_startup.sp   input settling after a 1 us supply ramp
+* ---------------------------------------------------------------------------
+.include cells/bias.spice
+.include cells/cbuf.spice
+
+* ---------------------------------------------------------------------------
+* Supply and reference
+* ---------------------------------------------------------------------------
+Vdd    vdd 0 pwl(0 0 1u {vdd})
+Vbg    bg  0      1.2
+XRbias bg  rsense 0 sky130_fd_pr__res_high_po w=1 l=368
+Vsense rsense 0   0
+Fcopy  vdd ibias  Vsense 1
+Xbias  vdd 0 ibias ib_cbuf ib_gm ib_dac ib_trim bias
+Vgm    ib_gm   vdd 0
+Vdac   ib_dac  vdd 0
+Vtrim  ib_trim vdd 0
+
+* The reference source cannot rise above its own supply. Without this clamp the
+* ideal copy drives ibias to kilovolts while vdd is still low.
+Dclamp ibias vdd dclamp
+.model dclamp d
+
+* ---------------------------------------------------------------------------
+* Shunt and input resistors
+* ---------------------------------------------------------------------------
+XRinp  0 inp 0 sky130_fd_pr__res_high_po w=1 l=61.3
+XRinn  0 inn 0 sky130_fd_pr__res_high_po w=1 l=61.3
+
+* ---------------------------------------------------------------------------
+* Buffer and integrator load
+* ---------------------------------------------------------------------------
+Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+Cnextp outp 0 1p
+Cnextn outn 0 1p
+
+* DC servo, open above a nanohertz, holds the integrator at its mean op
+Eservo err 0 outp outn 1
+Rservo err hold 1G
+Cservo hold 0 1
+Gservp 0 inp hold 0 1e-4
+Gservn inn 0 hold 0 1e-4
+
+.control
+set num_threads=1
+save v(inp) v(inn)
+tran 10n 30u
+
+* settled for good once both errors stay below their bounds
+meas tran vfinal avg v(inp) from=29u to=30u
+let errdiff = abs(v(inp)-v(inn)) - 1m
+let errlevel = abs(v(inp)-vfinal) - 0.02*abs(vfinal)
+let tdiff = vecmax((errdiff gt 0) * time)
+let tlevel = vecmax((errlevel gt 0) * time)
+let settle = max(tdiff, tlevel)*1e6
+
+* V_X = I_MN R_in is about 0.3 V at every corner, so a lower final level is a
+* dead bias and is reported as the full run length
+if vfinal < 0.15
+  let settle = 30
+end
+echo "vinp_final_v = $&vfinal"
+echo "settle_us = $&settle"
+.endc
+.end

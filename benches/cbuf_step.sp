@@ -1,0 +1,87 @@
+* cbuf_step   buffer step response to 5 uA
+* ---------------------------------------------------------------------------
+* cbuf_step.sp   differential current step through the input resistors
+* ---------------------------------------------------------------------------
+.include cells/bias.spice
+.include cells/cbuf.spice
+
+* ---------------------------------------------------------------------------
+* Supply and reference
+* ---------------------------------------------------------------------------
+Vdd    vdd 0 {vdd}
+Vbg    bg  0      1.2
+XRbias bg  rsense 0 sky130_fd_pr__res_high_po w=1 l=368
+Vsense rsense 0   0
+Fcopy  vdd ibias  Vsense 1
+Xbias  vdd 0 ibias ib_cbuf ib_gm ib_dac ib_trim bias
+Vgm    ib_gm   vdd 0
+Vdac   ib_dac  vdd 0
+Vtrim  ib_trim vdd 0
+
+* ---------------------------------------------------------------------------
+* Shunt, input resistors and drive
+* ---------------------------------------------------------------------------
+* 101.7 mV a side drives 5 uA into each pin through 20 kOhm plus R_ind
+Vstepp shp 0 pwl(0 0 50n 0 51n  0.1017 450n  0.1017 451n 0 850n 0 851n -0.1017 1.25u -0.1017)
+Vstepn shn 0 pwl(0 0 50n 0 51n -0.1017 450n -0.1017 451n 0 850n 0 851n  0.1017 1.25u  0.1017)
+XRinp  shp pinp 0 sky130_fd_pr__res_high_po w=1 l=61.3
+XRinn  shn pinn 0 sky130_fd_pr__res_high_po w=1 l=61.3
+Vamp   pinp inp 0
+Vamn   pinn inn 0
+
+* ---------------------------------------------------------------------------
+* Buffer and integrator load
+* ---------------------------------------------------------------------------
+Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+Vmeasp outp loadp 0
+Vmeasn outn loadn 0
+XC1a   loadp loadn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XC1b   loadn loadp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+Cnextp outp 0 1p
+Cnextn outn 0 1p
+
+* DC servo, open above a nanohertz, holds the integrator at its mean op
+Eservo err 0 outp outn 1
+Rservo err hold 1G
+Cservo hold 0 1
+Gservp 0 inp hold 0 1e-4
+Gservn inn 0 hold 0 1e-4
+
+.control
+set num_threads=1
+save i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn)
+tran 0.2n 1.25u
+
+* output current out of the buffer into C1, sign set by the inverting mirror
+let iout = -(i(Vmeasp)-i(Vmeasn))/2
+let iin  = (i(Vamp)-i(Vamn))/2
+
+* positive step at 50 ns
+meas tran ipos avg iout from=400n to=450n
+let errpos = abs(iout-ipos) - 0.01*abs(ipos)
+meas tran tpos when errpos=0 cross=last from=50n to=450n
+meas tran peakpos max iout from=50n to=450n
+let settlepos = (tpos-50n)*1e9
+let overpos = 100*(peakpos-ipos)/ipos
+
+* negative step at 850 ns
+meas tran ineg avg iout from=1.2u to=1.25u
+let errneg = abs(iout-ineg) - 0.01*abs(ineg)
+meas tran tneg when errneg=0 cross=last from=850n to=1.25u
+meas tran peakneg min iout from=850n to=1.25u
+let settleneg = (tneg-850n)*1e9
+let overneg = 100*(peakneg-ineg)/ineg
+
+meas tran iinpos avg iin from=400n to=450n
+let gain = ipos/iinpos
+echo "current_gain = $&gain"
+echo "settle_pos_ns = $&settlepos"
+echo "settle_neg_ns = $&settleneg"
+echo "overshoot_pos_pct = $&overpos"
+echo "overshoot_neg_pct = $&overneg"
+let settle = max(settlepos, settleneg)
+let over = max(overpos, overneg)
+echo "settle_ns = $&settle"
+echo "overshoot_pct = $&over"
+.endc
+.end
