@@ -161,3 +161,15 @@ def test_command_fails_on_missing_input(tmp_path):
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Generated netlists
+# ---------------------------------------------------------------------------
+
+def test_trimdac_matches_its_generator():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    typed = subprocess.run([sys.executable, os.path.join(root, "cells", "gen_trimdac.py")],
+                           capture_output=True, text=True, check=True).stdout
+    with open(os.path.join(root, "cells", "trimdac.spice")) as handle:
+        assert handle.read() == typed
