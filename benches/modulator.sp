@@ -42,6 +42,11 @@ Rcal   cal   0      1k
 Xmod   inp inn ibias clk trim5 trim4 trim3 trim2 trim1 trim0 cal bit vdd 0 tsushuntmod
 Cbit   bit   0      50f
 
+* In use the loop has run through the start-up offset search before any
+* count, so both integrators start at mid-supply rather than at the rails
+* that the DC solution of an open integrator gives.
+.ic v(xmod.v1p)={vdd/2} v(xmod.v1n)={vdd/2} v(xmod.v2p)={vdd/2} v(xmod.v2n)={vdd/2}
+
 * ---------------------------------------------------------------------------
 * Runs
 * ---------------------------------------------------------------------------

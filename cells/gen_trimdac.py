@@ -7,9 +7,8 @@ import sys
 
 
 def unit(name, top, bottom, gate, note=""):
-    """One 12.5 nA unit: four W=0.6 L=20 devices in series."""
-    low = name.lower()
-    nodes = [top, f"{low}_1", f"{low}_2", f"{low}_3", bottom]
+    """One 12.5 nA unit: four W=0.6 L=20 devices in series on the rows of its bit."""
+    nodes = [top, f"{bottom}_1", f"{bottom}_2", f"{bottom}_3", bottom]
     return [pfet(f"X{name}{letter}", nodes[i + 1], gate, nodes[i], "vdd", 0.6, 20,
                  note=note if i == 0 else "")
             for i, letter in enumerate("abcd")]
@@ -37,8 +36,12 @@ out += [
     "* ---------------------------------------------------------------------------",
     "* Unit array typed out by gen_trimdac.py. Each 12.5 nA unit is four W=0.6",
     "* L=20 PMOS in series, 48 um2 of gate, sized by Pelgrom for the DNL. The",
-    "* closed steering switch has its gate at vss and acts as the cascode, so",
-    "* every unit sees the same Vds whatever the code and the output voltage.",
+    "* units of a bit share their series nodes: each bit is four rows of",
+    "* parallel devices, with the same current and averaging as separate stacks",
+    "* but a tenth of the nodes, so the modulator transient runs several times",
+    "* faster. The closed steering switch has its gate at vss and acts as the",
+    "* cascode, so every unit sees the same Vds whatever the code and the output",
+    "* voltage.",
     ".subckt trimdac vdd vss ib t0 t1 t2 t3 t4 t5 outp outn",
     "",
     "* ===========================================================================",
