@@ -4,6 +4,8 @@
 * ---------------------------------------------------------------------------
 .include cells/bias.spice
 .include cells/cbuf.spice
+.include cells/gmint.spice
+.include cells/fbdac.spice
 
 * ---------------------------------------------------------------------------
 * Supply and reference
@@ -14,8 +16,6 @@ XRbias bg  rsense 0 sky130_fd_pr__res_high_po w=1 l=368
 Vsense rsense 0   0
 Fcopy  vdd ibias  Vsense 1
 Xbias  vdd 0 ibias ib_cbuf ib_gm ib_dac ib_trim bias
-Vgm    ib_gm   vdd 0
-Vdac   ib_dac  vdd 0
 Vtrim  ib_trim vdd 0
 
 * The reference source cannot rise above its own supply. Without this clamp the
@@ -35,8 +35,22 @@ XRinn  0 inn 0 sky130_fd_pr__res_high_po w=1 l=61.3
 Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
 XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-Cnextp outp 0 1p
-Cnextn outn 0 1p
+
+* next stage: the second integrator's input pair and the DAC's C1 outputs,
+* wired as in the modulator (cbuf outp drives v1n); the second integrator's
+* nodes sit at mid-supply
+Xgm    vdd 0 outn outp o2p o2n ib_gm gmint
+Xdac   vdd 0 ib_dac d db outp outn o2n o2p fbdac
+
+* The DAC toggles at 1 MHz from the supply, as the loop drives it at mid-scale,
+* so its current averages out instead of railing the open integrator.
+Vsq    sq 0 pulse(0 1 0.5u 1n 1n 499n 1u)
+Bd     dsrc  0 v=v(vdd)*v(sq)
+Bdb    dbsrc 0 v=v(vdd)*(1-v(sq))
+Rd     dsrc  d  1k
+Rdb    dbsrc db 1k
+Eo2p   o2p 0 vdd 0 0.5
+Eo2n   o2n 0 vdd 0 0.5
 
 * DC servo, open above a nanohertz, holds the integrator at its mean op
 Eservo err 0 outp outn 1

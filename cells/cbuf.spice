@@ -60,6 +60,12 @@ XMS3   vdd     outn    tail2   vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    a
 XMS4   cmfb    vref    tail2   vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58
 XMD    cmfb    cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2.5   l=4    ad=0.725   as=0.725   pd=5.58    ps=5.58   $ ratio 1 to XMR
 
+* common-mode compensation
+* The next stage loads the outputs mostly in the differential mode, so the
+* CMFB loop needs its own capacitance here to keep its crossover low.
+XCC1   outp    vss     sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4       $ 1 pF, dominant CM pole
+XCC2   outn    vss     sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
 * wire loads, estimated
 CW1    fold1   vss     10f
 CW2    fold2   vss     10f
