@@ -46,12 +46,14 @@ Xdac   vdd 0 ib_dac vdd 0 outp outn o2n o2p fbdac
 Eo2p   o2p 0 vdd 0 0.5
 Eo2n   o2n 0 vdd 0 0.5
 
-* DC servo, open above a nanohertz, holds the integrator at its mean op
+* DC servo on the outputs, open above a nanohertz. It takes up the DAC's
+* held current and the buffer's own offset at the integrator, so the buffer's
+* inputs stay balanced, as they are on average in the modulator.
 Eservo err 0 outp outn 1
 Rservo err hold 1G
 Cservo hold 0 1
-Gservp 0 inp hold 0 1e-4
-Gservn inn 0 hold 0 1e-4
+Gservp outp 0 hold 0 1e-4
+Gservn 0 outn hold 0 1e-4
 
 .control
 set num_threads=1
