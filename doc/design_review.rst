@@ -157,3 +157,55 @@ found two cases in how rows are judged. Both held for the plan.
        residual_mv is the largest absolute residual over the trim span. Both
        measurements get tests with errors of each sign and in both orders.
      - agree and calibrate benches (model, not built yet).
+
+3. Runs on the first cut
+========================
+
+The findings that the built parts can already show were run in the
+sign-off run that `.ci/run` made in a clean clone, on the schematic (no
+layout is drawn yet). The table below gives the figures at the five corners,
+or over the 30 fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 20 20 20
+
+   * - Finding
+     - Figure
+     - Limit
+     - Result
+     - Status
+   * - 1
+     - R_ind (cbuf_rin) at shunt common mode -50, 0 and +50 mV
+     - 20 to 1000 Ohm
+     - 163 to 354, 178 to 375 and 193 to 399 Ohm
+     - met; R_ind moves by about 12 % across the shunt's range, against the
+       plan's 76 to 820 Ohm before the fix
+   * - 11
+     - R_inc (cbuf_rin), phase margin of the input common-mode loop
+       (cbuf_icm)
+     - 10 kOhm or more, 45 deg or more
+     - 586 to 721 kOhm, 94.6 to 96.0 deg
+     - met
+   * - 6, 10
+     - offset in the normal and the calibration switch state (offset
+       bench), and their difference
+     - within +-16 mV, difference within +-20 uV
+     - -10.7 to +6.2 mV in both states, difference -1.6 to +2.4 uV
+     - met
+   * - 4, 13
+     - v1 and v2 peaks of the modulator bench at +-50 mV
+     - 0.3 V and 0.6 V differential
+     - 0.222 to 0.311 V and 0.247 to 0.661 V
+     - missed at ff_hot only, where the MIM capacitor and the poly resistor
+       are both low (pending)
+   * - 7
+     - density_diff with IBIAS tracking res_high_po
+     - 0.44 to 0.56
+     - 0.484 to 0.504
+     - met on the schematic; the fixed-bias run is not made yet
+   * - 8
+     - every cbuf row at ss_cold (ss, 1.62 V, -40 C)
+     - as the rows
+     - all met (R_ind 292 Ohm, settling 104 ns, CMFB 65.4 deg)
+     - met; no PMOS diode sits in a branch from the input nodes to vdd

@@ -49,7 +49,58 @@ listed below.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/tsushuntmod.toml`,
+made by `.ci/run` in a clean clone of this revision, on the schematic: every
+block is simulated from its SPICE netlist with estimated wire loads, and no
+layout is extracted yet. Rows with a corner range hold at the five corners
+tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
+1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs, 1.62 V,
+85 C). Mismatch rows use 30 fixed-seed samples at tt.
+
+| Row | Limit | Result | Where | Source | Status |
+|---|---|---|---|---|---|
+| density_diff | 0.44 to 0.56 | 0.484 to 0.504 | five corners | schematic | met on the schematic; the specification binds it on the extracted core |
+| function_typ | 0.44 to 0.56 | 0.488 (0.750 and 0.262) | tt | schematic | met |
+| power | 400 uW or less | 370 uW | tt | schematic | met |
+| rind | 20 to 1000 Ohm | 178 to 375 Ohm | five corners | schematic | met on the schematic; the specification binds it extracted |
+| rind_stretch | 250 Ohm or less | 178 to 375 Ohm | five corners | schematic | missed at tt, ss_cold, ff_hot and fs_hot (stretch) |
+| cmrr | 45 dB or more | 9.4 to 48.8 dB | tt, 30 samples | schematic | not met, pending |
+| offset_untrimmed | -16 to +16 mV | -10.7 to +6.2 mV | tt, 30 samples | schematic | met |
+| offset_trimmed | 0.4 mV or less | not measured | | model | not built, pending |
+| sndr | 78 dB or more | not measured | | model | not built, pending |
+| buffer_settle | 200 ns or less | 97 to 120 ns | five corners | schematic | met |
+| buffer_overshoot | 25 % or less | 0.007 to 0.012 % | five corners | schematic | met |
+| buffer_cmfb_pm | 45 deg or more | 56.4 to 65.4 deg | five corners | schematic | met |
+| buffer_icm_pm | 45 deg or more | 94.6 to 96.0 deg | five corners | schematic | met |
+| gmint_cmfb_pm | 45 deg or more | 55.4 to 67.9 deg | five corners | schematic | met |
+| buffer_startup | 20 us or less | 1.8 to 2.6 us | five corners | schematic | met |
+| model_agreement | 0.02 or less | not measured | | model | not built, pending |
+| logic rows | | not measured | | | calibration logic not built, pending |
+| rind_cm_neg (review) | 20 to 1000 Ohm | 163 to 354 Ohm | five corners | schematic | met |
+| rind_cm_pos (review) | 20 to 1000 Ohm | 193 to 399 Ohm | five corners | schematic | met |
+| rinc (review) | 10 kOhm or more | 586 to 721 kOhm | five corners | schematic | met |
+| v1_range (review) | 0.3 V or less | 0.222 to 0.311 V | five corners | schematic | missed at ff_hot, pending |
+| v2_range (review) | 0.6 V or less | 0.247 to 0.661 V | five corners | schematic | missed at ff_hot, pending |
+| offset_switch (review) | -20 to +20 uV | -1.6 to +2.4 uV | tt, 30 samples | schematic | met |
+
+The modulator bench gave the ones densities below at each corner, in the same
+run.
+
+| Corner | density_pos | density_neg | density_diff | power_uw | v1_peak_v | v2_peak_v |
+|---|---|---|---|---|---|---|
+| tt | 0.750 | 0.262 | 0.488 | 370 | 0.268 | 0.379 |
+| ss_cold | 0.742 | 0.254 | 0.488 | 302 | 0.227 | 0.336 |
+| ff_hot | 0.746 | 0.258 | 0.488 | 459 | 0.311 | 0.661 |
+| sf_cold | 0.754 | 0.250 | 0.504 | 339 | 0.298 | 0.544 |
+| fs_hot | 0.746 | 0.262 | 0.484 | 322 | 0.222 | 0.247 |
+
+Run times were measured with `signoff sim` at tt on one ngspice thread. With
+the machine otherwise idle, the modulator deck took 419 s for its two
+288-cycle transients, 201 s for the +50 mV run (with the model load and the
+operating point) and 217 s for the -50 mV run, within the 4 minutes allowed
+for one transient. In the sign-off run, with eight benches sharing eight
+cores, each transient took 4.5 to 5.3 minutes. Every block bench took 1.5 to
+8.8 s at one corner. The whole `.ci/run` took 10.4 minutes.
 
 ## 4. Biasing requirement
 
@@ -79,7 +130,20 @@ signoff/pending.
 drawn blocks, the Python model, the calibration logic and the planted faults
 stand in signoff/pending until they are.
 
-## 6. Files
+## 6. Parts not built yet
+
+The parts below are specified but not built. Each stands in signoff/pending,
+and each carries a rule that its checks must keep.
+
+| Part | Rule its checks must keep |
+|---|---|
+| drawn cbuf core and fbdac | Once drawn, both get their layout key in signoff/tsushuntmod.toml, so that the modulator, cbuf_rin and every other deck that instantiates them simulate the netlists extracted in the same run, and a missing layout fails the run. Until then rind and density_diff are judged on the schematic, although the specification binds them on the extracted core. |
+| agree bench | density_error is the absolute difference between the model's and the transistors' ones density at +50 mV over 256 cycles, so that an error of either sign counts. |
+| calibrate bench | residual_mv is the largest absolute residual over the whole trim span, including +-15.3 and +-15.9 mV, so that a large negative residual is never hidden behind a small positive one. |
+| sndr bench | The noise is an estimate from .noise at the same corner and is labelled as one. |
+| calctl | Synthesisable SystemVerilog with a self-checking bench around the model, an Icarus reset test that fails on any unknown output, and the stock OpenROAD flow. |
+
+## 7. Files
 
 The files of the project are laid out as below.
 
