@@ -50,7 +50,8 @@ listed below.
 ## 3. Results
 
 Every figure below comes from one `signoff run signoff/tsushuntmod.toml`,
-made by `.ci/run` in a clean clone of this revision, on the schematic: every
+made by `.ci/run` in a clean clone, on the circuits of this revision and on
+the schematic: every
 block is simulated from its SPICE netlist with estimated wire loads, and no
 layout is extracted yet. Rows with a corner range hold at the five corners
 tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
@@ -83,8 +84,16 @@ tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
 | v2_range (review) | 0.6 V or less | 0.247 to 0.661 V | five corners | schematic | missed at ff_hot, pending |
 | offset_switch (review) | -20 to +20 uV | -1.6 to +2.4 uV | tt, 30 samples | schematic | met |
 
-The modulator bench gave the ones densities below at each corner, in the same
-run.
+cmrr_db refers both current gains to the currents at the buffer pins, so it
+is the buffer's own CMRR. Referred to the Norton current behind the 20 kOhm
+resistors it would read about 29 dB higher, because R_inc is about 35 times
+R_in, and it would still miss the limit in its worst sample.
+
+The modulator bench holds inn at ground, puts +50 mV and then -50 mV on inp,
+holds the trim code at 32 and cal low, and counts the ones of cycles 32 to
+287. Both integrators start at mid-supply, as they are after the start-up
+offset search, rather than at the rails of an open integrator's DC solution.
+It gave the ones densities below at each corner, in the same run.
 
 | Corner | density_pos | density_neg | density_diff | power_uw | v1_peak_v | v2_peak_v |
 |---|---|---|---|---|---|---|
@@ -98,9 +107,10 @@ Run times were measured with `signoff sim` at tt on one ngspice thread. With
 the machine otherwise idle, the modulator deck took 419 s for its two
 288-cycle transients, 201 s for the +50 mV run (with the model load and the
 operating point) and 217 s for the -50 mV run, within the 4 minutes allowed
-for one transient. In the sign-off run, with eight benches sharing eight
-cores, each transient took 4.5 to 5.3 minutes. Every block bench took 1.5 to
-8.8 s at one corner. The whole `.ci/run` took 10.4 minutes.
+for one transient. In the sign-off run, with the other benches and corners
+running beside it on the eight cores, each transient took 4.4 to 5.3
+minutes. Every block bench took 1.5 to 8.8 s at one corner. The whole
+`.ci/run` took 10.4 minutes.
 
 ## 4. Biasing requirement
 
@@ -117,7 +127,7 @@ command, which runs every bench at every corner and judges the figures),
 ngspice 45, the SKY130A process kit under `$PDK_ROOT`, and Python 3 with
 numpy and pytest. Only a `signoff run` whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+signoff/pending. The make targets are listed below.
 
 | Command | What it does |
 |---|---|
