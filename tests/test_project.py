@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_measure.py   known-answer tests of the bench measurements
+# test_project.py   known-answer tests of measurements and generators
 # ---------------------------------------------------------------------------
 import os
 import subprocess

@@ -86,7 +86,7 @@ tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
 
 cmrr_db refers both current gains to the currents at the buffer pins, so it
 is the buffer's own CMRR. Referred to the Norton current behind the 20 kOhm
-resistors it would read about 29 dB higher, because R_inc is about 35 times
+resistors it would read about 30 dB higher, because R_inc is about 35 times
 R_in, and it would still miss the limit in its worst sample.
 
 The modulator bench holds inn at ground, puts +50 mV and then -50 mV on inp,
