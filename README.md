@@ -110,7 +110,7 @@ operating point) and 217 s for the -50 mV run, within the 4 minutes allowed
 for one transient. In the sign-off run, with the other benches and corners
 running beside it on the eight cores, each transient took 4.4 to 5.3
 minutes. Every block bench took 1.5 to 8.8 s at one corner. The whole
-`.ci/run` took 10.4 minutes.
+`.ci/run` took 8.1 and 10.4 minutes in two runs, which gave the same figures.
 
 ## 4. Biasing requirement
 
