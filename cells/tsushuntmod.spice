@@ -6,10 +6,10 @@
 .subckt tsushuntmod_input inp inn cal in_p in_n vdd vss
 
 * switches, 15 Ohm or less at ss, -40 C, 1.62 V
-XSp   inp   calb  rp   vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XSn   inn   calb  rn   vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XSgp  rp    calg  vss  vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XSgn  rn    calg  vss  vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XSp   inp   calb  rp   vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XSn   inn   calb  rn   vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XSgp  rp    calg  vss  vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XSgn  rn    calg  vss  vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * input resistors, 20 kOhm
 XRp   rp    in_p  vss sky130_fd_pr__res_high_po w=1 l=61.3

@@ -67,7 +67,8 @@ entry says where it will come, and the item stands in the pending list.
      - serious
      - All four switches 15 Ohm or less.
      - offset bench in both switch states over the mismatch samples
-       (vos_mv, vos_cal_mv, project row vos_switch at 20 uV).
+       (vos_mv, vos_cal_mv, project row offset_switch at 20 uV), and the
+       project row switch_ron (15 Ohm or less at every corner).
    * - 7
      - The gain budget left out the 256-cycle window (+-2 %) and integrator
        1's leak (0.8 %), and a fixed 10 uA bias gives 0.569 at ff_hot.
@@ -94,8 +95,8 @@ entry says where it will come, and the item stands in the pending list.
      - serious
      - Input nodes sit at I_MN R_in (about 0.3 V), no current source at the
        summing nodes, switches 15 Ohm.
-     - cbuf operating point in cbuf_rin, offset bench in both switch states.
-       The .noise estimate is not built yet.
+     - cbuf operating point in cbuf_rin, offset bench in both switch states,
+       switch_ron row. The .noise estimate is not built yet.
    * - 11
      - A current-injecting common-mode loop holds R_inc near 180 Ohm, below
        R_ind, and had no stability bench.
