@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/tsushuntmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := modulator cbuf_rin cbuf_cmrr cbuf_step cbuf_startup cbuf_cmfb cbuf_icm gmint_cmfb offset
+BENCHES := modulator cbuf_rin cbuf_cmrr cbuf_step cbuf_startup cbuf_cmfb cbuf_icm gmint_cmfb offset switch_ron
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 PYTHON  ?= python3
 
