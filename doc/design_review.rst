@@ -190,20 +190,21 @@ or over the 30 fixed-seed mismatch samples at tt.
      - met
    * - 6, 10
      - offset in the normal and the calibration switch state (offset
-       bench), and their difference
-     - within +-16 mV, difference within +-20 uV
-     - -10.7 to +6.2 mV in both states, difference -1.6 to +2.4 uV
+       bench), their difference, and the switches' on-resistance
+     - within +-16 mV, difference within +-20 uV, 15 Ohm or less
+     - -10.7 to +6.2 mV in both states, difference -1.4 to +2.4 uV,
+       switch_ron 7.6 to 12.5 Ohm
      - met
    * - 4, 13
      - v1 and v2 peaks of the modulator bench at +-50 mV
      - 0.3 V and 0.6 V differential
-     - 0.222 to 0.311 V and 0.247 to 0.661 V
-     - missed at ff_hot only, where the MIM capacitor and the poly resistor
-       are both low (pending)
+     - 0.200 to 0.311 V and 0.222 to 0.561 V
+     - v1 missed at ff_hot only, where the MIM capacitor and the poly
+       resistor are both low (pending); v2 met
    * - 7
      - density_diff with IBIAS tracking res_high_po
      - 0.44 to 0.56
-     - 0.484 to 0.504
+     - 0.480 to 0.484
      - met on the schematic; the fixed-bias run is not made yet
    * - 8
      - every cbuf row at ss_cold (ss, 1.62 V, -40 C)

@@ -60,8 +60,8 @@ tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| density_diff | 0.44 to 0.56 | 0.484 to 0.504 | five corners | schematic | met on the schematic; the specification binds it on the extracted core |
-| function_typ | 0.44 to 0.56 | 0.488 (0.750 and 0.262) | tt | schematic | met |
+| density_diff | 0.44 to 0.56 | 0.480 to 0.484 | five corners | schematic | met on the schematic; the specification binds it on the extracted core |
+| function_typ | 0.44 to 0.56 | 0.484 (0.746 and 0.262) | tt | schematic | met |
 | power | 400 uW or less | 370 uW | tt | schematic | met |
 | rind | 20 to 1000 Ohm | 178 to 375 Ohm | five corners | schematic | met on the schematic; the specification binds it extracted |
 | rind_stretch | 250 Ohm or less | 178 to 375 Ohm | five corners | schematic | missed at tt, ss_cold, ff_hot and fs_hot (stretch) |
@@ -80,9 +80,10 @@ tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
 | rind_cm_neg (review) | 20 to 1000 Ohm | 163 to 354 Ohm | five corners | schematic | met |
 | rind_cm_pos (review) | 20 to 1000 Ohm | 193 to 399 Ohm | five corners | schematic | met |
 | rinc (review) | 10 kOhm or more | 586 to 721 kOhm | five corners | schematic | met |
-| v1_range (review) | 0.3 V or less | 0.222 to 0.311 V | five corners | schematic | missed at ff_hot, pending |
-| v2_range (review) | 0.6 V or less | 0.247 to 0.661 V | five corners | schematic | missed at ff_hot, pending |
-| offset_switch (review) | -20 to +20 uV | -1.6 to +2.4 uV | tt, 30 samples | schematic | met |
+| v1_range (review) | 0.3 V or less | 0.200 to 0.311 V | five corners | schematic | missed at ff_hot, pending |
+| v2_range (review) | 0.6 V or less | 0.222 to 0.561 V | five corners | schematic | met |
+| switch_ron (review) | 15 Ohm or less | 7.6 to 12.5 Ohm | five corners | schematic | met |
+| offset_switch (review) | -20 to +20 uV | -1.4 to +2.4 uV | tt, 30 samples | schematic | met |
 
 cmrr_db refers both current gains to the currents at the buffer pins, so it
 is the buffer's own CMRR. Referred to the Norton current behind the 20 kOhm
@@ -97,20 +98,21 @@ It gave the ones densities below at each corner, in the same run.
 
 | Corner | density_pos | density_neg | density_diff | power_uw | v1_peak_v | v2_peak_v |
 |---|---|---|---|---|---|---|
-| tt | 0.750 | 0.262 | 0.488 | 370 | 0.268 | 0.379 |
-| ss_cold | 0.742 | 0.254 | 0.488 | 302 | 0.227 | 0.336 |
-| ff_hot | 0.746 | 0.258 | 0.488 | 459 | 0.311 | 0.661 |
-| sf_cold | 0.754 | 0.250 | 0.504 | 339 | 0.298 | 0.544 |
-| fs_hot | 0.746 | 0.262 | 0.484 | 322 | 0.222 | 0.247 |
+| tt | 0.746 | 0.262 | 0.484 | 370 | 0.296 | 0.449 |
+| ss_cold | 0.742 | 0.262 | 0.480 | 302 | 0.200 | 0.222 |
+| ff_hot | 0.746 | 0.266 | 0.480 | 459 | 0.311 | 0.561 |
+| sf_cold | 0.742 | 0.258 | 0.484 | 339 | 0.274 | 0.450 |
+| fs_hot | 0.742 | 0.258 | 0.484 | 322 | 0.216 | 0.242 |
 
-Run times were measured with `signoff sim` at tt on one ngspice thread. With
-the machine otherwise idle, the modulator deck took 419 s for its two
+Run times were measured with `signoff sim` at tt on one ngspice thread, on
+the revision before the input switches were widened from W = 60 to 80 um.
+With the machine otherwise idle, the modulator deck took 419 s for its two
 288-cycle transients, 201 s for the +50 mV run (with the model load and the
 operating point) and 217 s for the -50 mV run, within the 4 minutes allowed
 for one transient. In the sign-off run, with the other benches and corners
 running beside it on the eight cores, each transient took 4.4 to 5.3
 minutes. Every block bench took 1.5 to 8.8 s at one corner. The whole
-`.ci/run` took 8.1 and 10.4 minutes in two runs, which gave the same figures.
+`.ci/run` took about 5 to 10 minutes.
 
 ## 4. Biasing requirement
 
