@@ -61,18 +61,20 @@ Gserv  in_p  in_n   v1p v1n 1e-4
 set num_threads=1
 
 * normal state, shunt at 0 and at +10 mV; scripts/measure.py scales the
-* null currents to volts of input
+* null currents to volts of input by the step it reads back
 op
 let vsup = v(vdd)
 set vsup = "$&vsup"
+set step = 0.01
+echo "step_v $step" > offset_null.txt
 let inull = 1e-4*(v(v1p)-v(v1n))
-echo "normal_d1 $&inull" > offset_null.txt
+echo "normal_d1 $&inull" >> offset_null.txt
 alter vd dc=0
 alter vdb dc=$vsup
 op
 let inull = 1e-4*(v(v1p)-v(v1n))
 echo "normal_d0 $&inull" >> offset_null.txt
-alter vshunt dc=0.01
+alter vshunt dc=$step
 op
 let inull = 1e-4*(v(v1p)-v(v1n))
 echo "step_d0 $&inull" >> offset_null.txt

@@ -133,13 +133,16 @@ def modulator_figures(folder):
 # Offset
 # ---------------------------------------------------------------------------
 
-def offset_figures(folder, step=0.01):
+def offset_figures(folder):
     """Null currents with the DAC at each level, averaged, in volts of input.
 
-    The step run (shunt at +step) scales amperes of null current to volts of
-    input, so the result carries the real resistors, switches and R_ind."""
-    names = ["normal_d1", "normal_d0", "step_d1", "step_d0", "cal_d1", "cal_d0"]
+    The step run (shunt at +step_v) scales amperes of null current to volts
+    of input, so the result carries the real resistors, switches and R_ind."""
+    names = ["step_v", "normal_d1", "normal_d0", "step_d1", "step_d0", "cal_d1", "cal_d0"]
     null = read_values(os.path.join(folder, "offset_null.txt"), names)
+    step = null["step_v"]
+    if step <= 0:
+        raise MeasureError("the input step must be positive")
     normal = (null["normal_d1"] + null["normal_d0"]) / 2
     stepped = (null["step_d1"] + null["step_d0"]) / 2
     calibrating = (null["cal_d1"] + null["cal_d0"]) / 2

@@ -123,8 +123,8 @@ def test_wrdata_wrong_columns():
 # Offset figures
 # ---------------------------------------------------------------------------
 
-def write_null(path, normal, step, cal, lines=None):
-    values = {"normal_d1": normal + 1e-6, "normal_d0": normal - 1e-6,
+def write_null(path, normal, step, cal, lines=None, step_v=0.01):
+    values = {"step_v": step_v, "normal_d1": normal + 1e-6, "normal_d0": normal - 1e-6,
               "step_d1": step + 1e-6, "step_d0": step - 1e-6,
               "cal_d1": cal + 2e-6, "cal_d0": cal - 2e-6}
     with open(path, "w") as handle:
@@ -144,8 +144,15 @@ def test_offset_known_answer(tmp_path, offset):
     assert figures["vos_switch_uv"] == pytest.approx(20.0, rel=1e-4)
 
 
+def test_offset_reads_its_step(tmp_path):
+    # A 20 mV step moving the null current by 0.5 uA is the same 40 kOhm.
+    write_null(tmp_path / "offset_null.txt", 1e-3 / 40e3, 1e-3 / 40e3 + 0.5e-6, 1e-3 / 40e3,
+               step_v=0.02)
+    assert measure.offset_figures(str(tmp_path))["vos_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
 def test_offset_missing_value(tmp_path):
-    write_null(tmp_path / "offset_null.txt", 0, 0.25e-6, 0, lines=["normal_d1", "normal_d0"])
+    write_null(tmp_path / "offset_null.txt", 0, 0.25e-6, 0, lines=["step_v", "normal_d1", "normal_d0"])
     with pytest.raises(measure.MeasureError):
         measure.offset_figures(str(tmp_path))
 
@@ -173,3 +180,34 @@ def test_trimdac_matches_its_generator():
                            capture_output=True, text=True, check=True).stdout
     with open(os.path.join(root, "cells", "trimdac.spice")) as handle:
         assert handle.read() == typed
+
+
+# ---------------------------------------------------------------------------
+# Loop-breaking copies in the phase-margin benches
+# ---------------------------------------------------------------------------
+
+def instance_sizes(path, names):
+    """Model and size fields of the named instances of a netlist."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("$")[0].split()
+            if fields and fields[0] in names:
+                model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
+                sizes = sorted(field for field in fields if "=" in field)
+                found[fields[0]] = (model, sizes)
+    return found
+
+
+@pytest.mark.parametrize("bench, devices", [("cbuf_icm", ["XMN1", "XMN2"]),
+                                            ("cbuf_cmfb", ["XMR1", "XMR2"])])
+def test_rebuilt_devices_match_the_cell(bench, devices):
+    # The bench switches these devices off in the cell and rebuilds them
+    # around its Tian probe, so the copies must keep the cell's sizes.
+    root = os.path.join(os.path.dirname(__file__), "..")
+    cell = instance_sizes(os.path.join(root, "cells", "cbuf.spice"), devices)
+    copies = instance_sizes(os.path.join(root, "benches", f"{bench}.sp"),
+                            [device + "r" for device in devices])
+    assert sorted(cell) == sorted(devices)
+    for device in devices:
+        assert copies[device + "r"] == cell[device]
