@@ -167,4 +167,4 @@ The files of the project are laid out as below.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/design_review.rst | the review findings and the bench or row that covers each |
 | doc/notes/ | one short note for each design failure met, with its cause and fix |
-| tests/ | tests of the measurements and of generated netlists |
+| tests/ | tests of the measurements, of generated netlists and of the devices that the phase-margin benches rebuild |
