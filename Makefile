@@ -4,11 +4,13 @@
 
 CONFIG  := signoff/tsushuntmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := modulator cbuf_rin cbuf_cmrr cbuf_step cbuf_startup cbuf_cmfb cbuf_icm gmint_cmfb offset switch_ron
+BENCHES := modulator cbuf_rin cbuf_cmrr cbuf_lin cbuf_step cbuf_startup cbuf_cmfb cbuf_icm gmint_cmfb offset switch_ron
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 PYTHON  ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN   := fbdac
 
-.PHONY: sim-typ corners mismatch unit signoff test clean
+.PHONY: sim-typ corners mismatch gds layout unit signoff test clean
 
 # ---------------------------------------------------------------------------
 # Simulation
@@ -27,6 +29,22 @@ corners:
 mismatch:
 	signoff sim $(CONFIG) cbuf_cmrr --corner tt --samples 30
 	signoff sim $(CONFIG) offset --corner tt --samples 30
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+gds:
+	@for block in $(DRAWN); do \
+	  $(LAYOUT_PYTHON) layout/$$block.py || exit 1; \
+	done
+
+layout: gds
+	@status=0; \
+	for block in $(DRAWN); do \
+	  signoff run signoff/$$block.toml || status=1; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Checks

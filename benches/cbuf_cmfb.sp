@@ -65,21 +65,13 @@ save v(xdut.cmfb) i(Vtian)
 alter @m.xdut.xmr1.msky130_fd_pr__pfet_01v8_lvt[m] = 1e-9
 alter @m.xdut.xmr2.msky130_fd_pr__pfet_01v8_lvt[m] = 1e-9
 
-* Tian probe, voltage then current injection
+* Tian probe, voltage then current injection, combined by scripts/measure.py
 alter @Vtian[acmag] = 1
 ac dec 20 1k 10g
+wrdata cbuf_cmfb_vinj.txt v(xdut.cmfb) i(Vtian)
 alter @Vtian[acmag] = 0
 alter @Itian[acmag] = 1
 ac dec 20 1k 10g
-let loop = -1/(1-1/(2*(ac1.i(Vtian)*ac2.v(xdut.cmfb)-ac1.v(xdut.cmfb)*ac2.i(Vtian))+ac1.v(xdut.cmfb)+ac2.i(Vtian)))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-meas ac ugf_hz when loopdb=0 fall=1
-meas ac phase_ugf find loopph when loopdb=0 fall=1
-let dcgain = loopdb[0]
-let pm = 180 + phase_ugf
-echo "loop_dc_db = $&dcgain"
-echo "ugf_hz = $&ugf_hz"
-echo "pm_deg = $&pm"
+wrdata cbuf_cmfb_iinj.txt v(xdut.cmfb) i(Vtian)
 .endc
 .end

@@ -56,21 +56,16 @@ Gservn 0 outn hold 0 1e-4
 
 .control
 set num_threads=1
-save i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn)
+save i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn) v(inp) v(inn)
 
-* Both gains use currents at the buffer pins and the output current through C1.
-* A_dd = (io_p - io_n) / (ii_p - ii_n), A_cd = (io_p - io_n) / ((ii_p + ii_n) / 2),
-* so a perfect common-mode drive with no differential output gives infinite CMRR.
+* Pin currents, currents into C1 and pin voltages of both drives go to the
+* run folder, where scripts/measure.py solves them for the two gains.
 alter @Idrvn[acmag] = -1u
 ac lin 1 1k 1k
-let add = mag((i(Vmeasp)-i(Vmeasn))/(i(Vamp)-i(Vamn)))
-set add_val = $&add
+wrdata cbuf_cmrr_dm.txt i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn) v(inp) v(inn)
+
 alter @Idrvn[acmag] = 1u
 ac lin 1 1k 1k
-let acd = mag((i(Vmeasp)-i(Vmeasn))/((i(Vamp)+i(Vamn))/2))
-set acd_val = $&acd
-let cmrr = 20*log10($add_val/$acd_val)
-echo "gain_dd = $add_val"
-echo "cmrr_db = $&cmrr"
+wrdata cbuf_cmrr_cm.txt i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn) v(inp) v(inn)
 .endc
 .end

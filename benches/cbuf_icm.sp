@@ -69,24 +69,16 @@ save v(xdut.fold2) i(Vtian)
 alter @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[m] = 1e-9
 alter @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[m] = 1e-9
 
-* Tian probe, voltage then current injection
+* Tian probe, voltage then current injection, combined by scripts/measure.py
 alter @Vtian[acmag] = 1
 alter @Vtian2[acmag] = 1
 ac dec 20 1k 10g
+wrdata cbuf_icm_vinj.txt v(xdut.fold2) i(Vtian)
 alter @Vtian[acmag] = 0
 alter @Vtian2[acmag] = 0
 alter @Itian[acmag] = 1
 alter @Itian2[acmag] = 1
 ac dec 20 1k 10g
-let loop = -1/(1-1/(2*(ac1.i(Vtian)*ac2.v(xdut.fold2)-ac1.v(xdut.fold2)*ac2.i(Vtian))+ac1.v(xdut.fold2)+ac2.i(Vtian)))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-meas ac ugf_hz when loopdb=0 fall=1
-meas ac phase_ugf find loopph when loopdb=0 fall=1
-let dcgain = loopdb[0]
-let pm = 180 + phase_ugf
-echo "loop_dc_db = $&dcgain"
-echo "ugf_hz = $&ugf_hz"
-echo "pm_deg = $&pm"
+wrdata cbuf_icm_iinj.txt v(xdut.fold2) i(Vtian)
 .endc
 .end

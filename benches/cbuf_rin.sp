@@ -57,31 +57,31 @@ Gservn 0 outn hold 0 1e-4
 set num_threads=1
 save v(inp) v(inn) i(Vamp) i(Vamn)
 
-* differential drive
+* Both drives at each shunt common mode go to the run folder, where
+* scripts/measure.py solves them for the differential and common-mode
+* impedance of the pins.
+alter Vshunt dc = 0
 alter @Idrvn[acmag] = -1u
-alter Vshunt dc = 0
 ac lin 1 1k 1k
-let rind = real((v(inp)-v(inn))/(i(Vamp)-i(Vamn)))
-set rind_val = $&rind
-alter Vshunt dc = -0.05
-ac lin 1 1k 1k
-let rindneg = real((v(inp)-v(inn))/(i(Vamp)-i(Vamn)))
-set rindneg_val = $&rindneg
-alter Vshunt dc = 0.05
-ac lin 1 1k 1k
-let rindpos = real((v(inp)-v(inn))/(i(Vamp)-i(Vamn)))
-set rindpos_val = $&rindpos
-
-* common-mode drive
+wrdata cbuf_rin_mid_dm.txt v(inp) v(inn) i(Vamp) i(Vamn)
 alter @Idrvn[acmag] = 1u
-alter Vshunt dc = 0
 ac lin 1 1k 1k
-let rinc = mag(v(inp)/i(Vamp))
-set rinc_val = $&rinc
+wrdata cbuf_rin_mid_cm.txt v(inp) v(inn) i(Vamp) i(Vamn)
 
-echo "rind_ohm = $rind_val"
-echo "rind_cmneg_ohm = $rindneg_val"
-echo "rind_cmpos_ohm = $rindpos_val"
-echo "rinc_ohm = $rinc_val"
+alter Vshunt dc = -0.05
+alter @Idrvn[acmag] = -1u
+ac lin 1 1k 1k
+wrdata cbuf_rin_neg_dm.txt v(inp) v(inn) i(Vamp) i(Vamn)
+alter @Idrvn[acmag] = 1u
+ac lin 1 1k 1k
+wrdata cbuf_rin_neg_cm.txt v(inp) v(inn) i(Vamp) i(Vamn)
+
+alter Vshunt dc = 0.05
+alter @Idrvn[acmag] = -1u
+ac lin 1 1k 1k
+wrdata cbuf_rin_pos_dm.txt v(inp) v(inn) i(Vamp) i(Vamn)
+alter @Idrvn[acmag] = 1u
+ac lin 1 1k 1k
+wrdata cbuf_rin_pos_cm.txt v(inp) v(inn) i(Vamp) i(Vamn)
 .endc
 .end

@@ -66,20 +66,7 @@ set num_threads=1
 save v(inp) v(inn)
 tran 10n 30u
 
-* settled for good once both errors stay below their bounds
-meas tran vfinal avg v(inp) from=29u to=30u
-let errdiff = abs(v(inp)-v(inn)) - 1m
-let errlevel = abs(v(inp)-vfinal) - 0.02*abs(vfinal)
-let tdiff = vecmax((errdiff gt 0) * time)
-let tlevel = vecmax((errlevel gt 0) * time)
-let settle = max(tdiff, tlevel)*1e6
-
-* V_X = I_MN R_in is about 0.3 V at every corner, so a lower final level is a
-* dead bias and is reported as the full run length
-if vfinal < 0.15
-  let settle = 30
-end
-echo "vinp_final_v = $&vfinal"
-echo "settle_us = $&settle"
+* scripts/measure.py finds when the inputs are balanced and at their level
+wrdata cbuf_startup.txt v(inp) v(inn)
 .endc
 .end

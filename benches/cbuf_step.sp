@@ -60,36 +60,8 @@ set num_threads=1
 save i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn)
 tran 0.2n 1.25u
 
-* output current out of the buffer into C1, sign set by the inverting mirror
-let iout = -(i(Vmeasp)-i(Vmeasn))/2
-let iin  = (i(Vamp)-i(Vamn))/2
-
-* positive step at 50 ns
-meas tran ipos avg iout from=400n to=450n
-let errpos = abs(iout-ipos) - 0.01*abs(ipos)
-meas tran tpos when errpos=0 cross=last from=50n to=450n
-meas tran peakpos max iout from=50n to=450n
-let settlepos = (tpos-50n)*1e9
-let overpos = 100*(peakpos-ipos)/ipos
-
-* negative step at 850 ns
-meas tran ineg avg iout from=1.2u to=1.25u
-let errneg = abs(iout-ineg) - 0.01*abs(ineg)
-meas tran tneg when errneg=0 cross=last from=850n to=1.25u
-meas tran peakneg min iout from=850n to=1.25u
-let settleneg = (tneg-850n)*1e9
-let overneg = 100*(peakneg-ineg)/ineg
-
-meas tran iinpos avg iin from=400n to=450n
-let gain = ipos/iinpos
-echo "current_gain = $&gain"
-echo "settle_pos_ns = $&settlepos"
-echo "settle_neg_ns = $&settleneg"
-echo "overshoot_pos_pct = $&overpos"
-echo "overshoot_neg_pct = $&overneg"
-let settle = max(settlepos, settleneg)
-let over = max(overpos, overneg)
-echo "settle_ns = $&settle"
-echo "overshoot_pct = $&over"
+* pin currents and currents into C1 go to the run folder, where
+* scripts/measure.py takes each step's settling and overshoot
+wrdata cbuf_step.txt i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn)
 .endc
 .end

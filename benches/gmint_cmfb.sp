@@ -57,6 +57,7 @@ Iprobe 0 xdut.cmg dc 0 ac 0
 
 .control
 set num_threads=1
+save v(xdut.cmg) i(vprobe)
 
 * open the gate resistor that the probe replaces
 alter r.xdut.xrg.rbody l=1e12
@@ -64,26 +65,12 @@ alter r.xdut.xrg.rhead l=1e12
 
 op
 
-* voltage injection, then current injection
+* voltage injection, then current injection, combined by scripts/measure.py
 ac dec 20 1 1g
+wrdata gmint_cmfb_vinj.txt v(xdut.cmg) i(vprobe)
 alter vprobe ac=0
 alter iprobe ac=1
 ac dec 20 1 1g
-
-let vv = ac1.v(xdut.cmg)
-let iv = ac1.i(vprobe)
-let vi = ac2.v(xdut.cmg)
-let ii = ac2.i(vprobe)
-let loop = -1/(1-1/(2*(iv*vi-vv*ii)+vv+ii))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=ugf_hz
-let pm = 180+phase_deg
-let dc_db = loop_db[0]
-echo "pm_deg = $&pm"
-echo "ugf_hz = $&ugf_hz"
-echo "loop_dc_db = $&dc_db"
+wrdata gmint_cmfb_iinj.txt v(xdut.cmg) i(vprobe)
 .endc
 .end

@@ -14,26 +14,16 @@ Xin    inp inn cal in_p in_n vdd 0 tsushuntmod_input
 
 .control
 set num_threads=1
+save v(xin.rp) v(xin.rn) v(inp) v(inn) i(vxp) i(vxn) v(vdd)
 
 * use: Sp and Sn closed
 op
-let rsp = (v(xin.rp) - v(inp))/(-i(vxp))
-let rsn = (v(xin.rn) - v(inn))/(-i(vxn))
-set rsp = "$&rsp"
-set rsn = "$&rsn"
+wrdata switch_ron_use.txt v(xin.rp) v(xin.rn) v(inp) v(inn) i(vxp) i(vxn)
 
 * calibration: Sgp and Sgn closed
 let vsup = v(vdd)
 alter vcal dc=$&vsup
 op
-let rgp = v(xin.rp)/(-i(vxp))
-let rgn = v(xin.rn)/(-i(vxn))
-
-let worst = max(max($rsp, $rsn), max(rgp, rgn))
-echo "ron_sp_ohm = $rsp"
-echo "ron_sn_ohm = $rsn"
-echo "ron_sgp_ohm = $&rgp"
-echo "ron_sgn_ohm = $&rgn"
-echo "ron_ohm = $&worst"
+wrdata switch_ron_cal.txt v(xin.rp) v(xin.rn) v(inp) v(inn) i(vxp) i(vxn)
 .endc
 .end

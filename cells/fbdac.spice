@@ -25,7 +25,11 @@ XRP   vbp   ib    vss   sky130_fd_pr__res_high_po w=1 l=92                      
 XMC1  pc    vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=8   ad=0.363 as=0.363 pd=3.08 ps=3.08
 XMC2  pc    vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=8   ad=0.363 as=0.363 pd=3.08 ps=3.08
 XMCC  vbnc  ib    pc    pc  sky130_fd_pr__pfet_01v8_lvt w=16  l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
-XRN   vbnc  vbn   vss   sky130_fd_pr__res_high_po w=1 l=300                                                $ extra Vds for the units
+* XRN is drawn as three straight pieces. Each piece carries its own head
+* resistance, so the pieces are 99.205 long to keep the 300 um value.
+XRN1  vbnc  rn1   vss   sky130_fd_pr__res_high_po w=1 l=99.205                                             $ extra Vds for the units
+XRN2  rn1   rn2   vss   sky130_fd_pr__res_high_po w=1 l=99.205
+XRN3  rn2   vbn   vss   sky130_fd_pr__res_high_po w=1 l=99.205
 XMNC  vbn   vbnc  nc    vss sky130_fd_pr__nfet_01v8_lvt w=2   l=1    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ quarter of a tail cascode
 XMNS  nc    vdd   nr    vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.6  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ replica of a closed switch
 XMN1  nr    vbn   vss   vss sky130_fd_pr__nfet_01v8     w=0.65 l=16  ad=0.189 as=0.189 pd=1.88 ps=1.88  $ gm/I 4.8 at tt
@@ -102,26 +106,10 @@ XK2p  o2p   vbnc  s2p   vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1    ad=2.32  as
 XK2n  o2n   vbnc  s2n   vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ===========================================================================
-* Bias filter and wire loads
+* Bias filter
 * ===========================================================================
 * The tail gates see the switching edges through Cgd, so vbn carries its
 * own MIM capacitor to keep that kick off the reference.
 XCbn  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                   $ about 0.2 pF
 
-C1    ib    vss   20f
-C2    vbn   vss   20f
-C3    pr    vss   5f
-C4    pc    vss   5f
-C5    nc    vss   3f
-C6    nr    vss   3f
-C7    p1p   vss   5f
-C8    p1n   vss   5f
-C9    p2p   vss   5f
-C10   p2n   vss   5f
-C11   t1    vss   10f
-C12   t2    vss   10f
-C13   s1p   vss   3f
-C14   s1n   vss   3f
-C15   s2p   vss   3f
-C16   s2n   vss   3f
 .ends fbdac

@@ -1,19 +1,42 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# measure.py   figures of the modulator and offset benches
+# measure.py   bench figures from the files their decks wrote
 # ---------------------------------------------------------------------------
-"""Reads the waveforms and operating points that a bench deck wrote into its
-run folder and prints the bench's figures as ``name = value`` lines."""
+"""Reads the waveforms, sweeps and small-signal points that a bench deck
+wrote into its run folder and prints the bench's figures as ``name = value``
+lines."""
 
+import functools
 import math
 import os
 import sys
 
 import numpy as np
 
-CLOCK_PERIOD = 1e-6
-FIRST_SAMPLE = 32 * CLOCK_PERIOD + 1.2e-6   # 0.45 us after the falling edge of cycle 32
-COUNTED_CYCLES = 256
+CLOCK_PERIOD       = 1e-6
+FIRST_SAMPLE       = 32 * CLOCK_PERIOD + 1.2e-6   # 0.45 us after the falling edge of cycle 32
+COUNTED_CYCLES     = 256
+
+# buffer step, as cbuf_step drives it
+STEP_WINDOWS       = {"pos": (50e-9, 450e-9), "neg": (850e-9, 1.25e-6)}
+STEP_BEFORE        = 40e-9
+STEP_FINAL         = 50e-9
+STEP_BAND          = 0.01
+
+# buffer start-up
+STARTUP_FINAL      = 1e-6
+STARTUP_DIFF_BOUND = 1e-3
+STARTUP_LEVEL_BAND = 0.02
+STARTUP_DEAD_LEVEL = 0.15   # V_X = I_MN R_in is about 0.3 V at every corner
+
+# buffer linearity
+LIN_AMPLITUDE      = 0.05
+LIN_ORDER          = 5
+LIN_RESIDUAL       = 1e-5   # of the fundamental at LIN_AMPLITUDE, 10 dB under the rows
+LIN_POINTS         = 64
+
+# condition number above which two drives count as one
+SEPARATION_LIMIT   = 1e6
 
 
 class MeasureError(Exception):
@@ -24,8 +47,8 @@ class MeasureError(Exception):
 # Readers
 # ---------------------------------------------------------------------------
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: one (time, value) pair a vector."""
+def read_rows(path):
+    """Rows of numbers of an ngspice wrdata file."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     rows = []
@@ -39,6 +62,12 @@ def read_wrdata(path, names):
                 raise MeasureError(f"{path}:{number}: not a row of numbers")
     if not rows:
         raise MeasureError(f"{path}: empty")
+    return rows
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: one (time, value) pair a vector."""
+    rows = read_rows(path)
     width = 2 * len(names)
     if any(len(row) != width for row in rows):
         raise MeasureError(f"{path}: expected {width} columns for {names}")
@@ -49,6 +78,43 @@ def read_wrdata(path, names):
     columns = {"time": time}
     for index, name in enumerate(names):
         columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+def read_complex(path, names):
+    """Columns of a wrdata file of complex vectors: (frequency, real, imaginary) a vector."""
+    rows = read_rows(path)
+    width = 3 * len(names)
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: expected {width} columns for {names}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: not finite")
+    frequency = data[:, 0]
+    if np.any(data[:, 0::3] != frequency[:, None]):
+        raise MeasureError(f"{path}: the vectors disagree on the frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequency does not rise")
+    columns = {"frequency": frequency}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
+    return columns
+
+
+def read_point(path, names):
+    """The one frequency point of a small-signal run, as complex values."""
+    columns = read_complex(path, names)
+    if len(columns["frequency"]) != 1:
+        raise MeasureError(f"{path}: expected one frequency point")
+    return {name: columns[name][0] for name in names}
+
+
+def read_finite(path, names):
+    """read_wrdata, refusing a value that is not finite."""
+    columns = read_wrdata(path, names)
+    for name, column in columns.items():
+        if not np.all(np.isfinite(column)):
+            raise MeasureError(f"{path}: {name} is not finite")
     return columns
 
 
@@ -161,10 +227,301 @@ def offset_figures(folder):
 
 
 # ---------------------------------------------------------------------------
+# Two drives
+# ---------------------------------------------------------------------------
+
+def split(positive, negative):
+    """Differential and common-mode parts, positive = common + differential.
+
+    This is the split of Safari and Azhari, Section IV, on which the buffer's
+    current CMRR is defined. A differential part taken as the whole
+    difference reads the CMRR 6.02 dB lower."""
+    return (positive - negative) / 2, (positive + negative) / 2
+
+
+def separate(parts, responses):
+    """Gains x and y of response = x differential + y common, from two drives."""
+    matrix = np.array(parts, dtype=complex)
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0) or np.linalg.cond(matrix / scale) > SEPARATION_LIMIT:
+        raise MeasureError("the two drives do not separate the differential and common parts")
+    return np.linalg.solve(matrix, np.array(responses, dtype=complex))
+
+
+# ---------------------------------------------------------------------------
+# Buffer input impedance
+# ---------------------------------------------------------------------------
+
+def input_impedance(folder, level):
+    """Z_dd and Z_cc of the buffer pins at one shunt level, half circuit."""
+    names = ["volt_p", "volt_n", "pin_p", "pin_n"]
+    drives = [read_point(os.path.join(folder, f"cbuf_rin_{level}_{drive}.txt"), names)
+              for drive in ("dm", "cm")]
+    currents = [split(drive["pin_p"], drive["pin_n"]) for drive in drives]
+    voltages = [split(drive["volt_p"], drive["volt_n"]) for drive in drives]
+    z_dd, _ = separate(currents, [voltage[0] for voltage in voltages])
+    _, z_cc = separate(currents, [voltage[1] for voltage in voltages])
+    return z_dd, z_cc
+
+
+def rin_figures(folder):
+    mid = input_impedance(folder, "mid")
+    neg = input_impedance(folder, "neg")
+    pos = input_impedance(folder, "pos")
+    return {
+        "rind_ohm": mid[0].real,
+        "rind_cmneg_ohm": neg[0].real,
+        "rind_cmpos_ohm": pos[0].real,
+        "rinc_ohm": abs(mid[1]),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Buffer CMRR
+# ---------------------------------------------------------------------------
+
+def cmrr_figures(folder):
+    """Current-driven CMRR from a differential and a common-mode drive.
+
+    The input resistors' mismatch leaves a differential pin current in the
+    common-mode drive, so both gains are solved from the two drives together
+    rather than read from one each. asym_s is the difference of the two pins'
+    admittances to a common-mode pin voltage, which the CMRR leaves out."""
+    names = ["pin_p", "pin_n", "out_p", "out_n", "volt_p", "volt_n"]
+    drives = [read_point(os.path.join(folder, f"cbuf_cmrr_{drive}.txt"), names)
+              for drive in ("dm", "cm")]
+    currents = [split(drive["pin_p"], drive["pin_n"]) for drive in drives]
+    voltages = [split(drive["volt_p"], drive["volt_n"]) for drive in drives]
+    outputs = [split(drive["out_p"], drive["out_n"])[0] for drive in drives]
+    gain_dd, gain_dc = separate(currents, outputs)
+    if gain_dc == 0:
+        raise MeasureError("no common-mode gain to compare with")
+    _, asymmetry = separate(voltages, [2 * current[0] for current in currents])
+    return {
+        "gain_dd": abs(gain_dd),
+        "cmrr_db": 20 * math.log10(abs(gain_dd / gain_dc)),
+        "asym_s": abs(asymmetry),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Buffer linearity
+# ---------------------------------------------------------------------------
+
+def harmonics(characteristic, amplitude, points=LIN_POINTS):
+    """Amplitudes of DC and each harmonic of the characteristic on a sine."""
+    phase = 2 * np.pi * np.arange(points) / points
+    spectrum = np.fft.rfft(characteristic(amplitude * np.sin(phase)))
+    return np.abs(spectrum) * 2 / points
+
+
+def lin_figures(folder):
+    """HD2 and HD3 at 50 mV from a polynomial fit of the DC sweep.
+
+    On the buffer a fifth-order fit leaves about -160 dB of the fundamental,
+    and higher orders move HD2 and HD3 by less than 0.01 dB. The fit must
+    stay within LIN_RESIDUAL of the fundamental at every point, or a harmonic
+    near the rows' limit could hide in what it left out."""
+    path = os.path.join(folder, "cbuf_lin.txt")
+    sweep = read_finite(path, ["out_p", "out_n"])
+    shunt = sweep["time"]
+    current = sweep["out_p"] - sweep["out_n"]
+    if len(shunt) < 4 * LIN_ORDER or np.any(np.diff(shunt) <= 0):
+        raise MeasureError(f"{path}: expected a rising sweep of at least {4 * LIN_ORDER} points")
+    if shunt[0] > -LIN_AMPLITUDE or shunt[-1] < LIN_AMPLITUDE:
+        raise MeasureError(f"{path}: the sweep does not cover +-{LIN_AMPLITUDE} V")
+
+    fit = np.polynomial.Polynomial.fit(shunt, current, LIN_ORDER)
+    level = harmonics(fit, LIN_AMPLITUDE)
+    if level[1] == 0:
+        raise MeasureError(f"{path}: no fundamental")
+    residual = np.max(np.abs(current - fit(shunt))) / level[1]
+    if residual > LIN_RESIDUAL:
+        raise MeasureError(f"{path}: the fit leaves {residual:.2g} of the fundamental")
+
+    return {
+        "gain_us": fit.convert().coef[1] * 1e6,
+        "hd2_db": 20 * math.log10(level[2] / level[1]),
+        "hd3_db": 20 * math.log10(level[3] / level[1]),
+        "fit_residual_db": 20 * math.log10(max(residual, 1e-15)),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Buffer step
+# ---------------------------------------------------------------------------
+
+def step_response(time, value, start, stop):
+    """Step size, settling time to STEP_BAND and overshoot of one step.
+
+    The step starts at start and must have settled by stop. A response still
+    outside the band at stop settles at stop - start."""
+    if time[0] > start - STEP_BEFORE or time[-1] < stop:
+        raise MeasureError("the run does not cover the step")
+    initial = window_mean(time, value, start - STEP_BEFORE, start)
+    final = window_mean(time, value, stop - STEP_FINAL, stop)
+    size = final - initial
+    if size == 0:
+        raise MeasureError("the output did not step")
+
+    inside = (time >= start) & (time <= stop)
+    times = time[inside]
+    values = value[inside]
+    error = np.abs(values - final) - STEP_BAND * abs(size)
+    outside = np.nonzero(error > 0)[0]
+    if len(outside) == 0:
+        settle = 0.0
+    elif outside[-1] == len(times) - 1:
+        settle = stop - start
+    else:
+        last = outside[-1]
+        share = error[last] / (error[last] - error[last + 1])
+        settle = times[last] + share * (times[last + 1] - times[last]) - start
+
+    overshoot = max(0.0, float(np.max(np.sign(size) * (values - final)))) / abs(size)
+    return size, settle, overshoot
+
+
+def step_figures(folder):
+    names = ["pin_p", "pin_n", "out_p", "out_n"]
+    run = read_finite(os.path.join(folder, "cbuf_step.txt"), names)
+    time = run["time"]
+
+    # cbuf outp drives v1n, so the output mirror inverts
+    output = -(run["out_p"] - run["out_n"]) / 2
+    drive = (run["pin_p"] - run["pin_n"]) / 2
+
+    figures = {}
+    for sign, (start, stop) in STEP_WINDOWS.items():
+        size, settle, overshoot = step_response(time, output, start, stop)
+        if (size > 0) != (sign == "pos"):
+            raise MeasureError(f"the {sign} step went the other way")
+        if sign == "pos":
+            drive_size, _, _ = step_response(time, drive, start, stop)
+            figures["current_gain"] = size / drive_size
+        figures[f"settle_{sign}_ns"] = settle * 1e9
+        figures[f"overshoot_{sign}_pct"] = overshoot * 100
+    figures["settle_ns"] = max(figures["settle_pos_ns"], figures["settle_neg_ns"])
+    figures["overshoot_pct"] = max(figures["overshoot_pos_pct"], figures["overshoot_neg_pct"])
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Buffer start-up
+# ---------------------------------------------------------------------------
+
+def startup_time(time, level_p, level_n):
+    """Final input level, and the last time the inputs were unbalanced or off it."""
+    if time[0] > 0 or time[-1] - time[0] < 2 * STARTUP_FINAL:
+        raise MeasureError("the run does not cover the start-up")
+    final = window_mean(time, level_p, time[-1] - STARTUP_FINAL, time[-1])
+
+    # a lower level is a dead bias, reported as the whole run
+    if final < STARTUP_DEAD_LEVEL:
+        return final, time[-1]
+
+    unbalanced = np.abs(level_p - level_n) > STARTUP_DIFF_BOUND
+    off_level = np.abs(level_p - final) > STARTUP_LEVEL_BAND * abs(final)
+    wrong = unbalanced | off_level
+    settle = float(np.max(time[wrong])) if np.any(wrong) else 0.0
+    return final, settle
+
+
+def startup_figures(folder):
+    run = read_finite(os.path.join(folder, "cbuf_startup.txt"), ["level_p", "level_n"])
+    final, settle = startup_time(run["time"], run["level_p"], run["level_n"])
+    return {"vinp_final_v": final, "settle_us": settle * 1e6}
+
+
+# ---------------------------------------------------------------------------
+# Common-mode loops
+# ---------------------------------------------------------------------------
+
+def tian_loop_gain(volt_v, current_v, volt_i, current_i):
+    """Loop gain from the probe's voltage (_v) and current (_i) injections."""
+    return -1 / (1 - 1 / (2 * (current_v * volt_i - volt_v * current_i) + volt_v + current_i))
+
+
+def phase_margin(frequency, loop):
+    """Gain at the lowest frequency, unity-gain frequency and phase margin.
+
+    Both are read at the first fall through 0 dB, interpolated against log
+    frequency."""
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    falls = np.nonzero((gain_db[:-1] >= 0) & (gain_db[1:] < 0))[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    index = falls[0]
+    share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+    ugf = frequency[index] * (frequency[index + 1] / frequency[index]) ** share
+    phase_ugf = phase[index] + share * (phase[index + 1] - phase[index])
+    return {"loop_dc_db": gain_db[0], "ugf_hz": ugf, "pm_deg": 180 + phase_ugf}
+
+
+def loop_figures(folder, bench):
+    names = ["volt", "current"]
+    voltage = read_complex(os.path.join(folder, f"{bench}_vinj.txt"), names)
+    current = read_complex(os.path.join(folder, f"{bench}_iinj.txt"), names)
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasureError(f"{bench}: the two injections differ in frequency")
+    loop = tian_loop_gain(voltage["volt"], voltage["current"], current["volt"], current["current"])
+    return phase_margin(voltage["frequency"], loop)
+
+
+# ---------------------------------------------------------------------------
+# Input switches
+# ---------------------------------------------------------------------------
+
+def on_resistance(across, current, name):
+    if current <= 0:
+        raise MeasureError(f"no current through {name}")
+    resistance = across / current
+    if resistance <= 0:
+        raise MeasureError(f"{name} reads {resistance:.3g} Ohm")
+    return resistance
+
+
+def switch_figures(folder):
+    """On-resistance of each switch, from the resistor current that crosses it.
+
+    Sp and Sn conduct in the normal state, Sgp and Sgn to vss in the
+    calibration state."""
+    names = ["node_p", "node_n", "line_p", "line_n", "drive_p", "drive_n"]
+    states = {}
+    for state in ("use", "cal"):
+        run = read_finite(os.path.join(folder, f"switch_ron_{state}.txt"), names)
+        if len(run["time"]) != 1:
+            raise MeasureError(f"switch_ron_{state}.txt: expected one operating point")
+        states[state] = {name: run[name][0] for name in names}
+    use, cal = states["use"], states["cal"]
+    figures = {
+        "ron_sp_ohm": on_resistance(use["node_p"] - use["line_p"], -use["drive_p"], "Sp"),
+        "ron_sn_ohm": on_resistance(use["node_n"] - use["line_n"], -use["drive_n"], "Sn"),
+        "ron_sgp_ohm": on_resistance(cal["node_p"], -cal["drive_p"], "Sgp"),
+        "ron_sgn_ohm": on_resistance(cal["node_n"], -cal["drive_n"], "Sgn"),
+    }
+    figures["ron_ohm"] = max(figures.values())
+    return figures
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
-BENCHES = {"modulator": modulator_figures, "offset": offset_figures}
+BENCHES = {
+    "modulator": modulator_figures,
+    "offset": offset_figures,
+    "cbuf_rin": rin_figures,
+    "cbuf_cmrr": cmrr_figures,
+    "cbuf_lin": lin_figures,
+    "cbuf_step": step_figures,
+    "cbuf_startup": startup_figures,
+    "cbuf_cmfb": functools.partial(loop_figures, bench="cbuf_cmfb"),
+    "cbuf_icm": functools.partial(loop_figures, bench="cbuf_icm"),
+    "gmint_cmfb": functools.partial(loop_figures, bench="gmint_cmfb"),
+    "switch_ron": switch_figures,
+}
 
 
 def main(argv):

@@ -2,6 +2,7 @@
 # test_project.py   known-answer tests of measurements and generators
 # ---------------------------------------------------------------------------
 import os
+import shutil
 import subprocess
 import sys
 
@@ -163,11 +164,442 @@ def test_offset_step_the_wrong_way(tmp_path):
         measure.offset_figures(str(tmp_path))
 
 
-def test_command_fails_on_missing_input(tmp_path):
-    result = subprocess.run([sys.executable, SCRIPT, "offset"], capture_output=True, text=True,
+# ---------------------------------------------------------------------------
+# Two-drive points
+# ---------------------------------------------------------------------------
+
+def write_point(path, values, frequency=1e3):
+    """One frequency point of complex vectors, as wrdata writes it."""
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{frequency:.10e} {complex(value).real:.10e} {complex(value).imag:.10e}"
+                              for value in values) + "\n")
+
+
+def pair(differential, common):
+    return common + differential, common - differential
+
+
+def test_point_garbled():
+    with pytest.raises(measure.MeasureError):
+        measure.read_point(os.path.join(CASES, "ac_point_garbled.txt"), ["a", "b"])
+
+
+def test_point_with_two_frequencies(tmp_path):
+    path = tmp_path / "point.txt"
+    write_point(path, [1, 2])
+    with open(path, "a") as handle:
+        handle.write(open(path).read().replace("1.0000000000e+03", "2.0000000000e+03"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_point(str(path), ["a", "b"])
+
+
+# ---------------------------------------------------------------------------
+# Buffer input impedance
+# ---------------------------------------------------------------------------
+
+def write_rin(folder, levels, z_dc=30.0, z_cd=12.0):
+    # Each drive carries some of the other part, as the kit resistors leave it.
+    drives = {"dm": (1e-6 + 2e-9j, 3e-9), "cm": (5e-10, 2.8e-8 - 1e-10j)}
+    for level, (z_dd, z_cc) in levels.items():
+        for drive, (current_d, current_c) in drives.items():
+            volt_d = z_dd * current_d + z_dc * current_c
+            volt_c = z_cd * current_d + z_cc * current_c
+            write_point(folder / f"cbuf_rin_{level}_{drive}.txt",
+                        [*pair(volt_d, volt_c), *pair(current_d, current_c)])
+
+
+def test_rin_known_impedances(tmp_path):
+    write_rin(tmp_path, {"mid": (267 + 5j, 7.2e5 - 1e4j), "neg": (251.6 + 3j, 6e5),
+                         "pos": (281.1 - 2j, 8e5)})
+    figures = measure.rin_figures(str(tmp_path))
+    assert figures["rind_ohm"] == pytest.approx(267, rel=1e-6)
+    assert figures["rind_cmneg_ohm"] == pytest.approx(251.6, rel=1e-6)
+    assert figures["rind_cmpos_ohm"] == pytest.approx(281.1, rel=1e-6)
+    assert figures["rinc_ohm"] == pytest.approx(abs(7.2e5 - 1e4j), rel=1e-6)
+
+
+def test_rin_missing_drive(tmp_path):
+    write_rin(tmp_path, {"mid": (267, 7.2e5), "neg": (251.6, 6e5), "pos": (281.1, 8e5)})
+    os.remove(tmp_path / "cbuf_rin_pos_cm.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.rin_figures(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Buffer CMRR
+# ---------------------------------------------------------------------------
+
+def write_cmrr(folder, gain_dd, gain_dc, asymmetry=1e-8, drives=None):
+    """Both drives of a buffer with pins of 267 Ohm differential and the given gains."""
+    voltages = {"dm": (2.6e-4 + 1e-5j, -2.7e-4), "cm": (1.9720e-2, 1.9721e-2 - 2e-6j)}
+    commons = {"dm": -2e-9 + 1e-10j, "cm": 2.9e-8}
+    for drive in drives or ("dm", "cm"):
+        volt_p, volt_n = voltages[drive]
+        difference = (volt_p - volt_n) / 267 + asymmetry * (volt_p + volt_n) / 2
+        current_d, current_c = difference / 2, commons[drive]
+        output_d = gain_dd * current_d + gain_dc * current_c
+        write_point(folder / f"cbuf_cmrr_{drive}.txt",
+                    [*pair(current_d, current_c), *pair(output_d, 3e-9), volt_p, volt_n])
+
+
+@pytest.mark.parametrize("gain_dc", [0.01, -0.01, 0.01j])
+def test_cmrr_known_answer(tmp_path, gain_dc):
+    # The common-mode drive carries a differential pin current about six
+    # times its common-mode conversion, so dividing by either part alone
+    # misses 40 dB by far.
+    write_cmrr(tmp_path, 1.0, gain_dc)
+    figures = measure.cmrr_figures(str(tmp_path))
+    assert figures["cmrr_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["gain_dd"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["asym_s"] == pytest.approx(1e-8, rel=1e-3)
+
+
+def test_cmrr_splits_as_the_reference_buffer(tmp_path):
+    # Pure drives: 1 uA differential gives 1 uA out, 10 nA common gives
+    # 0.1 nA out, both as half differences, which is 40 dB.
+    write_point(tmp_path / "cbuf_cmrr_dm.txt", [1e-6, -1e-6, 1e-6, -1e-6, 1e-4, -1e-4])
+    write_point(tmp_path / "cbuf_cmrr_cm.txt", [1e-8, 1e-8, 1e-10, -1e-10, 1e-2, 1e-2 + 1e-9])
+    assert measure.cmrr_figures(str(tmp_path))["cmrr_db"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_cmrr_same_drive_twice(tmp_path):
+    write_cmrr(tmp_path, 1.0, 0.01, drives=["cm"])
+    shutil.copy(tmp_path / "cbuf_cmrr_cm.txt", tmp_path / "cbuf_cmrr_dm.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.cmrr_figures(str(tmp_path))
+
+
+def test_cmrr_missing_drive(tmp_path):
+    write_cmrr(tmp_path, 1.0, 0.01, drives=["dm"])
+    with pytest.raises(measure.MeasureError):
+        measure.cmrr_figures(str(tmp_path))
+
+
+def test_cmrr_garbled_drive(tmp_path):
+    write_cmrr(tmp_path, 1.0, 0.01)
+    with open(os.path.join(CASES, "ac_point_garbled.txt")) as source:
+        (tmp_path / "cbuf_cmrr_cm.txt").write_text(source.read())
+    with pytest.raises(measure.MeasureError):
+        measure.cmrr_figures(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Buffer linearity
+# ---------------------------------------------------------------------------
+
+def write_sweep(path, coefficients, low=-0.06, high=0.06, points=121):
+    shunt = np.linspace(low, high, points)
+    current = np.polynomial.polynomial.polyval(shunt, coefficients)
+    with open(path, "w") as handle:
+        for volt, amps in zip(shunt, current):
+            handle.write(f"{volt:.10e} {amps / 2 + 1e-6:.10e} {volt:.10e} {-amps / 2 + 1e-6:.10e}\n")
+
+
+def distortion(gain, second, third, amplitude=0.05):
+    """HD2 and HD3 target levels, in dBc, give the square and cube terms."""
+    fundamental = abs(gain) * amplitude
+    return (second * 2 * 10 ** (-80 / 20) * fundamental / amplitude ** 2,
+            third * 4 * 10 ** (-95 / 20) * fundamental / amplitude ** 3)
+
+
+@pytest.mark.parametrize("second, third", [(1, 1), (-1, 1), (1, -1), (-1, -1)])
+def test_lin_known_harmonics(tmp_path, second, third):
+    gain = -48.6e-6
+    square, cube = distortion(gain, second, third)
+    write_sweep(tmp_path / "cbuf_lin.txt", [2e-7, gain, square, cube])
+    figures = measure.lin_figures(str(tmp_path))
+
+    # exact for a cubic, where the cube term also moves the fundamental
+    fundamental = abs(gain * 0.05 + 0.75 * cube * 0.05 ** 3)
+    assert figures["hd2_db"] == pytest.approx(20 * np.log10(abs(square) * 0.05 ** 2 / 2 / fundamental), abs=0.01)
+    assert figures["hd3_db"] == pytest.approx(20 * np.log10(abs(cube) * 0.05 ** 3 / 4 / fundamental), abs=0.01)
+    assert figures["hd2_db"] == pytest.approx(-80, abs=0.1)
+    assert figures["hd3_db"] == pytest.approx(-95, abs=0.1)
+    assert figures["gain_us"] == pytest.approx(-48.6, rel=1e-6)
+
+
+def test_lin_garbled_sweep(tmp_path):
+    with open(os.path.join(CASES, "cbuf_lin_garbled.txt")) as source:
+        (tmp_path / "cbuf_lin.txt").write_text(source.read())
+    with pytest.raises(measure.MeasureError):
+        measure.lin_figures(str(tmp_path))
+
+
+def test_lin_sweep_short_of_the_amplitude(tmp_path):
+    write_sweep(tmp_path / "cbuf_lin.txt", [0, -48.6e-6, 1e-7], low=-0.04, high=0.04, points=81)
+    with pytest.raises(measure.MeasureError):
+        measure.lin_figures(str(tmp_path))
+
+
+def test_lin_refuses_a_poor_fit(tmp_path):
+    # a kink at zero that no polynomial of the fit's order can follow
+    shunt = np.linspace(-0.06, 0.06, 121)
+    current = -48.6e-6 * shunt + 1e-8 * np.abs(shunt) / 0.06
+    with open(tmp_path / "cbuf_lin.txt", "w") as handle:
+        for volt, amps in zip(shunt, current):
+            handle.write(f"{volt:.10e} {amps:.10e} {volt:.10e} 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.lin_figures(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Buffer step
+# ---------------------------------------------------------------------------
+
+def first_order(time, start, stop, level, tau):
+    """A first-order step to level at start, back to zero at stop."""
+    rise = np.where(time >= start, level * (1 - np.exp(-np.clip(time - start, 0, None) / tau)), 0.0)
+    return np.where(time >= stop, rise * np.exp(-np.clip(time - stop, 0, None) / tau), rise)
+
+
+def second_order(time, start, level, damping, period=60e-9):
+    """An underdamped step to level at start, overshoot exp(-pi z / sqrt(1 - z^2))."""
+    omega = 2 * np.pi / period
+    decay = damping * omega / np.sqrt(1 - damping ** 2)
+    elapsed = np.clip(time - start, 0, None)
+    response = 1 - np.exp(-decay * elapsed) * (np.cos(omega * elapsed)
+                                               + decay / omega * np.sin(omega * elapsed))
+    return np.where(time >= start, level * response, 0.0)
+
+
+def write_step(path, output, drive, time, inverted=True):
+    sign = -1 if inverted else 1
+    with open(path, "w") as handle:
+        for row in range(len(time)):
+            values = [drive[row], -drive[row], sign * output[row], -sign * output[row]]
+            handle.write(" ".join(f"{time[row]:.10e} {value:.10e}" for value in values) + "\n")
+
+
+STEP_TIME = np.arange(0, 1.25e-6 + 1e-13, 0.2e-9)
+STEP_DRIVE = (first_order(STEP_TIME, 50e-9, 450e-9, 5e-6, 0.1e-9)
+              + first_order(STEP_TIME, 850e-9, 2e-6, -5e-6, 0.1e-9))
+
+
+@pytest.mark.parametrize("tau_pos, tau_neg", [(20e-9, 25e-9), (25e-9, 20e-9)])
+def test_step_settling(tmp_path, tau_pos, tau_neg):
+    # a first-order step enters the 1 % band after tau ln 100
+    output = (first_order(STEP_TIME, 50e-9, 450e-9, 4.9e-6, tau_pos)
+              + first_order(STEP_TIME, 850e-9, 2e-6, -4.9e-6, tau_neg))
+    write_step(tmp_path / "cbuf_step.txt", output, STEP_DRIVE, STEP_TIME)
+    figures = measure.step_figures(str(tmp_path))
+    assert figures["settle_pos_ns"] == pytest.approx(tau_pos * np.log(100) * 1e9, abs=0.3)
+    assert figures["settle_neg_ns"] == pytest.approx(tau_neg * np.log(100) * 1e9, abs=0.3)
+    assert figures["settle_ns"] == pytest.approx(25e-9 * np.log(100) * 1e9, abs=0.3)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["current_gain"] == pytest.approx(0.98, rel=1e-4)
+
+
+@pytest.mark.parametrize("damping_pos, damping_neg", [(0.5, 0.7), (0.7, 0.5)])
+def test_step_overshoot(tmp_path, damping_pos, damping_neg):
+    output = (second_order(STEP_TIME, 50e-9, 4.9e-6, damping_pos) * (STEP_TIME < 451e-9)
+              + second_order(STEP_TIME, 850e-9, -4.9e-6, damping_neg))
+    write_step(tmp_path / "cbuf_step.txt", output, STEP_DRIVE, STEP_TIME)
+    figures = measure.step_figures(str(tmp_path))
+
+    def overshoot(damping):
+        return 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+
+    assert figures["overshoot_pos_pct"] == pytest.approx(overshoot(damping_pos), abs=0.05)
+    assert figures["overshoot_neg_pct"] == pytest.approx(overshoot(damping_neg), abs=0.05)
+    assert figures["overshoot_pct"] == pytest.approx(overshoot(0.5), abs=0.05)
+
+
+def test_step_the_wrong_way(tmp_path):
+    output = (first_order(STEP_TIME, 50e-9, 450e-9, 4.9e-6, 20e-9)
+              + first_order(STEP_TIME, 850e-9, 2e-6, -4.9e-6, 20e-9))
+    write_step(tmp_path / "cbuf_step.txt", output, STEP_DRIVE, STEP_TIME, inverted=False)
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(str(tmp_path))
+
+
+def test_step_short_run(tmp_path):
+    output = first_order(STEP_TIME, 50e-9, 450e-9, 4.9e-6, 20e-9)
+    short = STEP_TIME < 1e-6
+    write_step(tmp_path / "cbuf_step.txt", output[short], STEP_DRIVE[short], STEP_TIME[short])
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(str(tmp_path))
+
+
+def test_step_missing_run(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Buffer start-up
+# ---------------------------------------------------------------------------
+
+STARTUP_TIME = np.arange(0, 30e-6 + 1e-12, 10e-9)
+
+
+def write_startup(path, level_p, level_n):
+    with open(path, "w") as handle:
+        for row in range(len(STARTUP_TIME)):
+            handle.write(f"{STARTUP_TIME[row]:.10e} {level_p[row]:.10e} "
+                         f"{STARTUP_TIME[row]:.10e} {level_n[row]:.10e}\n")
+
+
+def rising(final, tau):
+    return final * (1 - np.exp(-STARTUP_TIME / tau))
+
+
+@pytest.mark.parametrize("imbalance_tau, expected_us", [(0.5e-6, 3.912), (2e-6, 7.824)])
+def test_startup_takes_the_later_bound(tmp_path, imbalance_tau, expected_us):
+    # The level enters its 2 % band after 1 us ln 50 = 3.912 us, and a
+    # 50 mV imbalance decaying with 2 us falls below 1 mV after 7.824 us.
+    level_p = rising(0.32, 1e-6)
+    level_n = level_p - 0.05 * np.exp(-STARTUP_TIME / imbalance_tau)
+    write_startup(tmp_path / "cbuf_startup.txt", level_p, level_n)
+    figures = measure.startup_figures(str(tmp_path))
+    assert figures["settle_us"] == pytest.approx(expected_us, abs=0.011)
+    assert figures["vinp_final_v"] == pytest.approx(0.32, rel=1e-6)
+
+
+def test_startup_dead_bias(tmp_path):
+    level = rising(0.1, 1e-6)
+    write_startup(tmp_path / "cbuf_startup.txt", level, level)
+    assert measure.startup_figures(str(tmp_path))["settle_us"] == pytest.approx(30.0)
+
+
+def test_startup_missing_run(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Common-mode loops
+# ---------------------------------------------------------------------------
+
+def loop_parts(frequency, gain, pole, second_pole):
+    """Forward gain behind the probe, and the impedances on either side of it."""
+    s = 2j * np.pi * frequency
+    forward = gain / ((1 + s / (2 * np.pi * pole)) * (1 + s / (2 * np.pi * second_pole)))
+    source = 20e3 / (1 + s * 20e3 * 1e-12)
+    load = 10e3 / (1 + s * 10e3 * 5e-12)
+    return forward, source, load
+
+
+def write_tian(folder, bench, frequency, gain, pole, second_pole):
+    # The amplifier's output is -forward times the load-side voltage behind
+    # the source impedance; the probe sits between that node and the load.
+    forward, source, load = loop_parts(frequency, gain, pole, second_pole)
+    load_v = -1 / (1 + forward + source / load)
+    injections = {"vinj": (1 + load_v, load_v / load)}
+    node = 1 / ((forward + 1) / source + 1 / load)
+    injections["iinj"] = (node, node / load)
+    for name, (volt, current) in injections.items():
+        with open(folder / f"{bench}_{name}.txt", "w") as handle:
+            for row in range(len(frequency)):
+                handle.write(f"{frequency[row]:.10e} {volt[row].real:.10e} {volt[row].imag:.10e} "
+                             f"{frequency[row]:.10e} {current[row].real:.10e} {current[row].imag:.10e}\n")
+
+
+def exact_margin(gain, pole, second_pole):
+    """Unity-gain frequency and phase margin of the loop, by bisection."""
+    def loop(frequency):
+        forward, source, load = loop_parts(np.array([frequency]), gain, pole, second_pole)
+        return (forward * load / (source + load))[0]
+    low, high = 1.0, 1e10
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return low, 180 + np.degrees(np.angle(loop(low)))
+
+
+@pytest.mark.parametrize("bench", ["cbuf_cmfb", "cbuf_icm", "gmint_cmfb"])
+@pytest.mark.parametrize("second_pole", [3e6, 30e6])
+def test_tian_phase_margin(tmp_path, bench, second_pole):
+    frequency = np.logspace(3, 10, 141)
+    write_tian(tmp_path, bench, frequency, 3000, 1e3, second_pole)
+    figures = measure.loop_figures(str(tmp_path), bench)
+    ugf, margin = exact_margin(3000, 1e3, second_pole)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.01)
+
+    # a pole at the first point, 1 kHz, takes 3 dB from 60 dB
+    assert figures["loop_dc_db"] == pytest.approx(60 - 10 * np.log10(2), abs=0.01)
+
+
+def test_tian_loop_below_unity(tmp_path):
+    frequency = np.logspace(3, 10, 141)
+    write_tian(tmp_path, "cbuf_cmfb", frequency, 0.5, 1e3, 3e6)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(str(tmp_path), "cbuf_cmfb")
+
+
+def test_tian_missing_injection(tmp_path):
+    write_tian(tmp_path, "cbuf_icm", np.logspace(3, 10, 141), 3000, 1e3, 3e6)
+    os.remove(tmp_path / "cbuf_icm_iinj.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(str(tmp_path), "cbuf_icm")
+
+
+def test_tian_injections_on_different_sweeps(tmp_path):
+    write_tian(tmp_path, "gmint_cmfb", np.logspace(3, 10, 141), 3000, 1e3, 3e6)
+    os.rename(tmp_path / "gmint_cmfb_iinj.txt", tmp_path / "keep.txt")
+    write_tian(tmp_path, "gmint_cmfb", np.logspace(0, 9, 181), 3000, 1e3, 3e6)
+    os.rename(tmp_path / "keep.txt", tmp_path / "gmint_cmfb_iinj.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(str(tmp_path), "gmint_cmfb")
+
+
+# ---------------------------------------------------------------------------
+# Input switches
+# ---------------------------------------------------------------------------
+
+def write_switches(folder, resistances, current=15.8e-6, line=2e-5):
+    """Operating points of both states: Sp, Sn in use, Sgp, Sgn in calibration."""
+    sp, sn, sgp, sgn = resistances
+    states = {"use": [line + sp * current, line + sn * current, line, line, -current, -current],
+              "cal": [sgp * current, sgn * current, line, line, -current, -current]}
+    for state, values in states.items():
+        with open(folder / f"switch_ron_{state}.txt", "w") as handle:
+            handle.write(" ".join(f"{values[0]:.10e} {value:.10e}" for value in values) + "\n")
+
+
+@pytest.mark.parametrize("worst", range(4))
+def test_switch_resistances(tmp_path, worst):
+    resistances = [9.1, 9.7, 10.3, 11.0]
+    resistances[worst] = 12.5
+    write_switches(tmp_path, resistances)
+    figures = measure.switch_figures(str(tmp_path))
+    names = ["ron_sp_ohm", "ron_sn_ohm", "ron_sgp_ohm", "ron_sgn_ohm"]
+    for name, resistance in zip(names, resistances):
+        assert figures[name] == pytest.approx(resistance, rel=1e-6)
+    assert figures["ron_ohm"] == pytest.approx(12.5, rel=1e-6)
+
+
+def test_switch_current_the_wrong_way(tmp_path):
+    write_switches(tmp_path, [9.1, 9.7, 10.3, 11.0], current=-15.8e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_figures(str(tmp_path))
+
+
+def test_switch_missing_state(tmp_path):
+    write_switches(tmp_path, [9.1, 9.7, 10.3, 11.0])
+    os.remove(tmp_path / "switch_ron_cal.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.switch_figures(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", sorted(measure.BENCHES))
+def test_command_fails_on_missing_input(tmp_path, bench):
+    result = subprocess.run([sys.executable, SCRIPT, bench], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_command_prints_figures(tmp_path):
+    write_switches(tmp_path, [9.1, 9.7, 10.3, 12.5])
+    result = subprocess.run([sys.executable, SCRIPT, "switch_ron"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0
+    assert "ron_ohm = 12.5\n" in result.stdout
 
 
 # ---------------------------------------------------------------------------
