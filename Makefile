@@ -4,11 +4,11 @@
 
 CONFIG  := signoff/tsushuntmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := modulator cbuf_rin cbuf_cmrr cbuf_lin cbuf_step cbuf_startup cbuf_cmfb cbuf_icm gmint_cmfb offset switch_ron
+BENCHES := modulator cbuf_rin cbuf_cmrr cbuf_lin cbuf_step cbuf_startup cbuf_cmfb cbuf_icm cbuf_track gmint_cmfb offset switch_ron
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN   := fbdac
+DRAWN   := fbdac cbuf_core
 
 .PHONY: sim-typ corners mismatch gds layout unit signoff test clean
 
@@ -16,17 +16,19 @@ DRAWN   := fbdac
 # Simulation
 # ---------------------------------------------------------------------------
 
-sim-typ:
+# The models configuration simulates the drawn blocks from their GDS, so
+# every simulation target builds it first.
+sim-typ: gds
 	signoff sim $(CONFIG) modulator --corner tt
 
-corners:
+corners: gds
 	@for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
 
-mismatch:
+mismatch: gds
 	signoff sim $(CONFIG) cbuf_cmrr --corner tt --samples 30
 	signoff sim $(CONFIG) offset --corner tt --samples 30
 
@@ -53,7 +55,7 @@ layout: gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -3,7 +3,8 @@
 * cbuf_cmfb.sp   output CMFB loop gain, Tian probe
 * ---------------------------------------------------------------------------
 .include cells/bias.spice
-.include cells/cbuf.spice
+.include cells/cbuf_core.spice
+.include cells/cbuf_bias.spice
 .include cells/gmint.spice
 .include cells/fbdac.spice
 
@@ -27,7 +28,10 @@ XRinn  0 inn 0 sky130_fd_pr__res_high_po w=1 l=61.3
 * ---------------------------------------------------------------------------
 * Buffer and integrator load
 * ---------------------------------------------------------------------------
-Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+* the buffer's two leaves, joined as cells/cbuf.spice joins them but for the
+* CMFB line, which runs through the probe below
+Xcore  vdd 0 inp inn outp outn fold1 fold2 fold2 fold1 common ib_cbuf vcp vcn gates cbuf_core
+Xbias  vdd 0 ib_cbuf vcp vcn common common cmfb outp outn cbuf_bias
 XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -51,27 +55,22 @@ Gservn 0 outn hold 0 1e-4
 * ---------------------------------------------------------------------------
 * Loop break
 * ---------------------------------------------------------------------------
-* The probe sits in the line from the CMFB amplifier (node cmfb) to the gates of
-* the trim sources XMR1 and XMR2. Those two are switched off below and rebuilt
-* here at the same size, so they must follow any change of W or L in the cell.
-Vtian  xdut.cmfb gates dc 0 ac 0
-Itian  0 xdut.cmfb dc 0 ac 0
-XMR1r  xdut.so1 gates vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMR2r  xdut.so2 gates vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* The probe sits in the line from the CMFB amplifier and its diode XMD (node
+* cmfb) to the gates of the trim sources XMR1 and XMR2 (node gates).
+Vtian  cmfb gates dc 0 ac 0
+Itian  0 cmfb dc 0 ac 0
 
 .control
 set num_threads=1
-save v(xdut.cmfb) i(Vtian)
-alter @m.xdut.xmr1.msky130_fd_pr__pfet_01v8_lvt[m] = 1e-9
-alter @m.xdut.xmr2.msky130_fd_pr__pfet_01v8_lvt[m] = 1e-9
+save v(cmfb) i(Vtian)
 
 * Tian probe, voltage then current injection, combined by scripts/measure.py
 alter @Vtian[acmag] = 1
 ac dec 20 1k 10g
-wrdata cbuf_cmfb_vinj.txt v(xdut.cmfb) i(Vtian)
+wrdata cbuf_cmfb_vinj.txt v(cmfb) i(Vtian)
 alter @Vtian[acmag] = 0
 alter @Itian[acmag] = 1
 ac dec 20 1k 10g
-wrdata cbuf_cmfb_iinj.txt v(xdut.cmfb) i(Vtian)
+wrdata cbuf_cmfb_iinj.txt v(cmfb) i(Vtian)
 .endc
 .end

@@ -3,7 +3,8 @@
 * cbuf_icm.sp   input common-mode loop gain, Tian probe
 * ---------------------------------------------------------------------------
 .include cells/bias.spice
-.include cells/cbuf.spice
+.include cells/cbuf_core.spice
+.include cells/cbuf_bias.spice
 .include cells/gmint.spice
 .include cells/fbdac.spice
 
@@ -27,7 +28,10 @@ XRinn  0 inn 0 sky130_fd_pr__res_high_po w=1 l=61.3
 * ---------------------------------------------------------------------------
 * Buffer and integrator load
 * ---------------------------------------------------------------------------
-Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+* the buffer's two leaves, joined as cells/cbuf.spice joins them but for the
+* gate lines of MN1 and MN2, which run through the probes below
+Xcore  vdd 0 inp inn outp outn fold1 fold2 gate1 gate2 common ib_cbuf vcp vcn cmfb cbuf_core
+Xbias  vdd 0 ib_cbuf vcp vcn common common cmfb outp outn cbuf_bias
 XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -52,33 +56,27 @@ Gservn 0 outn hold 0 1e-4
 * Loop break
 * ---------------------------------------------------------------------------
 * The input common-mode loop closes through the gates of MN1 and MN2, which are
-* tied across to the fold nodes. Both gate lines are broken by matched probes
+* crossed to the fold nodes. Both gate lines are broken by matched probes
 * driven in common mode, so the differential positive-feedback path stays out.
-* MN1 and MN2 are switched off below and rebuilt here at the same size, so they
-* must follow any change of W or L in the cell.
-Vtian  xdut.fold2 gate1 dc 0 ac 0
-Itian  0 xdut.fold2 dc 0 ac 0
-Vtian2 xdut.fold1 gate2 dc 0 ac 0
-Itian2 0 xdut.fold1 dc 0 ac 0
-XMN1r  xdut.fold1 gate1 inp 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMN2r  xdut.fold2 gate2 inn 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Vtian  fold2 gate1 dc 0 ac 0
+Itian  0 fold2 dc 0 ac 0
+Vtian2 fold1 gate2 dc 0 ac 0
+Itian2 0 fold1 dc 0 ac 0
 
 .control
 set num_threads=1
-save v(xdut.fold2) i(Vtian)
-alter @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[m] = 1e-9
-alter @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[m] = 1e-9
+save v(fold2) i(Vtian)
 
 * Tian probe, voltage then current injection, combined by scripts/measure.py
 alter @Vtian[acmag] = 1
 alter @Vtian2[acmag] = 1
 ac dec 20 1k 10g
-wrdata cbuf_icm_vinj.txt v(xdut.fold2) i(Vtian)
+wrdata cbuf_icm_vinj.txt v(fold2) i(Vtian)
 alter @Vtian[acmag] = 0
 alter @Vtian2[acmag] = 0
 alter @Itian[acmag] = 1
 alter @Itian2[acmag] = 1
 ac dec 20 1k 10g
-wrdata cbuf_icm_iinj.txt v(xdut.fold2) i(Vtian)
+wrdata cbuf_icm_iinj.txt v(fold2) i(Vtian)
 .endc
 .end

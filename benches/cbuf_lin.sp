@@ -52,7 +52,7 @@ Ghldn  0 outn outp outn 1
 .control
 set num_threads=1
 save i(Vmeasp) i(Vmeasn)
-dc Vshunt -0.06 0.06 1m
+dc Vshunt -0.06 0.06 5m
 wrdata cbuf_lin.txt i(Vmeasp) i(Vmeasn)
 .endc
 .end

@@ -484,3 +484,80 @@ def unit_array(drawing, wiring, x, bottom, rows, drains, gate, rail, width, leng
         rails.append((row.left, row.right, rail_y))
         y = channel.top + 0.3
     return channels, rails
+
+
+def pair_row(drawing, x, y, pairs, source, width, length, kind, lvt, drain_side="up"):
+    """Unit fingers in pairs around their drains, each pair with a gate net
+    of its own, and a dummy at each end tied to the source.
+
+    pairs holds (gate, drain) for each pair. Sources and dummies go down,
+    gates go up, and drains go to drain_side."""
+    gates, regions = [source], [source, source]
+    gate_sides, region_sides = ["down"], ["down", "down"]
+    for gate, drain in pairs:
+        gates += [gate, gate]
+        regions += [drain, source]
+        gate_sides += ["up", "up"]
+        region_sides += [drain_side, "down"]
+    gates.append(source)
+    regions.append(source)
+    gate_sides.append("down")
+    region_sides.append("down")
+    return mos(drawing, x, y, width, length, gates, regions, gate_sides + region_sides, kind, lvt)
+
+
+def strip(drawing, x, y, width, length, fingers, gate, source, drain, kind, lvt,
+          dummies=False, sides=("up", "down", "up")):
+    """Fingers between alternating source and drain regions, sources at both
+    ends, with a dummy tied to the source beyond each end if asked.
+
+    sides gives where the wires of the gates, sources and drains leave."""
+    if fingers % 2:
+        raise ValueError("strip: an even number of fingers, so that both ends are sources")
+    gate_side, source_side, drain_side = sides
+    gates = [gate] * fingers
+    regions = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    gate_sides = [gate_side] * fingers
+    if dummies:
+        gates = [source] + gates + [source]
+        regions = [source] + regions + [source]
+        gate_sides = [source_side] + gate_sides + [source_side]
+    region_sides = [source_side if net == source else drain_side for net in regions]
+    return mos(drawing, x, y, width, length, gates, regions, gate_sides + region_sides, kind, lvt)
+
+
+def finger_row(drawing, x, y, left, pairs, right, drains, gate, rail, width, length, kind, lvt):
+    """Unit fingers in pairs around their drains, with a lone finger allowed
+    at either end for a device of odd finger count, and a dummy at each end.
+
+    left and right name the device of a lone end finger, or are empty. Such a
+    finger has its drain outermost, so the dummy beyond it has its gate and
+    both sides on that drain, which LVS drops as shorted. Sources and the
+    other dummy gates go down to the rail net, drains and gates go up."""
+    gates, regions, gate_sides, region_sides = [], [], [], []
+    if left:
+        gates += [drains[left], gate]
+        regions += [drains[left], drains[left], rail]
+        gate_sides += ["up", "up"]
+        region_sides += ["up", "up", "down"]
+    else:
+        gates.append(rail)
+        regions += [rail, rail]
+        gate_sides.append("down")
+        region_sides += ["down", "down"]
+    for letter in pairs:
+        gates += [gate, gate]
+        regions += [drains[letter], rail]
+        gate_sides += ["up", "up"]
+        region_sides += ["up", "down"]
+    if right:
+        gates += [gate, drains[right]]
+        regions[-1:] = [rail, drains[right], drains[right]]
+        gate_sides += ["up", "up"]
+        region_sides[-1:] = ["down", "up", "up"]
+    else:
+        gates.append(rail)
+        regions.append(rail)
+        gate_sides.append("down")
+        region_sides.append("down")
+    return mos(drawing, x, y, width, length, gates, regions, gate_sides + region_sides, kind, lvt)

@@ -2,7 +2,8 @@
 # png.py   pictures of the drawn blocks for the datasheet
 # ---------------------------------------------------------------------------
 """Writes doc/BLOCK.png from build/gds/BLOCK.gds for each block named on the
-command line (default fbdac). Run with a Python that has klayout.lay."""
+command line (default every drawn block). Run with a Python that has
+klayout.lay."""
 
 import os
 import sys
@@ -38,5 +39,5 @@ def picture(block):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["fbdac"]:
+    for name in sys.argv[1:] or ["fbdac", "cbuf_core"]:
         picture(name)

@@ -459,14 +459,33 @@ def phase_margin(frequency, loop):
     return {"loop_dc_db": gain_db[0], "ugf_hz": ugf, "pm_deg": 180 + phase_ugf}
 
 
-def loop_figures(folder, bench):
+def probed_loop(folder, bench):
+    """Frequency and loop gain of a Tian-probe bench."""
     names = ["volt", "current"]
     voltage = read_complex(os.path.join(folder, f"{bench}_vinj.txt"), names)
     current = read_complex(os.path.join(folder, f"{bench}_iinj.txt"), names)
     if not np.array_equal(voltage["frequency"], current["frequency"]):
         raise MeasureError(f"{bench}: the two injections differ in frequency")
     loop = tian_loop_gain(voltage["volt"], voltage["current"], current["volt"], current["current"])
-    return phase_margin(voltage["frequency"], loop)
+    return voltage["frequency"], loop
+
+
+def loop_figures(folder, bench):
+    return phase_margin(*probed_loop(folder, bench))
+
+
+def peak_gain(frequency, loop):
+    """Largest loop gain over the sweep, and where it lies.
+
+    A loop whose gain stays below 0 dB at every frequency has no crossover
+    and cannot oscillate, whatever its phase."""
+    gain_db = 20 * np.log10(np.abs(loop))
+    index = int(np.argmax(gain_db))
+    return {"loop_dc_db": gain_db[0], "peak_db": gain_db[index], "peak_hz": frequency[index]}
+
+
+def track_figures(folder):
+    return peak_gain(*probed_loop(folder, "cbuf_track"))
 
 
 # ---------------------------------------------------------------------------
@@ -520,6 +539,7 @@ BENCHES = {
     "cbuf_cmfb": functools.partial(loop_figures, bench="cbuf_cmfb"),
     "cbuf_icm": functools.partial(loop_figures, bench="cbuf_icm"),
     "gmint_cmfb": functools.partial(loop_figures, bench="gmint_cmfb"),
+    "cbuf_track": track_figures,
     "switch_ron": switch_figures,
 }
 

@@ -615,31 +615,72 @@ def test_trimdac_matches_its_generator():
 
 
 # ---------------------------------------------------------------------------
-# Loop-breaking copies in the phase-margin benches
+# Leaves joined in the loop benches
 # ---------------------------------------------------------------------------
 
-def instance_sizes(path, names):
-    """Model and size fields of the named instances of a netlist."""
+def instances(path, kinds):
+    """Connections of the instances of the named subcircuits in a netlist."""
     found = {}
     with open(path) as handle:
         for line in handle:
             fields = line.split("$")[0].split()
-            if fields and fields[0] in names:
-                model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
-                sizes = sorted(field for field in fields if "=" in field)
-                found[fields[0]] = (model, sizes)
+            if fields and fields[0].startswith("X") and fields[-1] in kinds:
+                found[fields[-1]] = fields[1:-1]
     return found
 
 
-@pytest.mark.parametrize("bench, devices", [("cbuf_icm", ["XMN1", "XMN2"]),
-                                            ("cbuf_cmfb", ["XMR1", "XMR2"])])
-def test_rebuilt_devices_match_the_cell(bench, devices):
-    # The bench switches these devices off in the cell and rebuilds them
-    # around its Tian probe, so the copies must keep the cell's sizes.
+@pytest.mark.parametrize("bench, broken", [("cbuf_cmfb", {("cbuf_core", 14)}),
+                                           ("cbuf_icm", {("cbuf_core", 8), ("cbuf_core", 9)}),
+                                           ("cbuf_track", {("cbuf_bias", 6)})])
+def test_loop_benches_join_the_leaves_as_the_buffer(bench, broken):
+    # The loop benches join cbuf_core and cbuf_bias themselves, so that the
+    # probe can sit in one line. Every other port must meet the net that
+    # cells/cbuf.spice gives it.
     root = os.path.join(os.path.dirname(__file__), "..")
-    cell = instance_sizes(os.path.join(root, "cells", "cbuf.spice"), devices)
-    copies = instance_sizes(os.path.join(root, "benches", f"{bench}.sp"),
-                            [device + "r" for device in devices])
-    assert sorted(cell) == sorted(devices)
-    for device in devices:
-        assert copies[device + "r"] == cell[device]
+    kinds = ("cbuf_core", "cbuf_bias")
+    buffer = instances(os.path.join(root, "cells", "cbuf.spice"), kinds)
+    joined = instances(os.path.join(root, "benches", f"{bench}.sp"), kinds)
+    outer = dict(zip("vdd vss inp inn outp outn ib".split(),
+                     "vdd 0 inp inn outp outn ib_cbuf".split()))
+    assert sorted(buffer) == sorted(joined) == sorted(kinds)
+    for kind in kinds:
+        expected = [outer.get(net, net) for net in buffer[kind]]
+        assert len(joined[kind]) == len(expected)
+        differ = {(kind, index) for index, (net, want) in enumerate(zip(joined[kind], expected))
+                  if net != want}
+        assert differ == {item for item in broken if item[0] == kind}
+
+
+# ---------------------------------------------------------------------------
+# Tracking loop
+# ---------------------------------------------------------------------------
+
+def test_tracking_loop_peak(tmp_path):
+    frequency = np.logspace(0, 10, 201)
+    write_tian(tmp_path, "cbuf_track", frequency, 0.09, 1e5, 30e6)
+    figures = measure.track_figures(str(tmp_path))
+    forward, source, load = loop_parts(frequency, 0.09, 1e5, 30e6)
+    exact = 20 * np.log10(np.abs(forward * load / (source + load)))
+
+    # 0.09 behind a 20k over 10k divider is 0.03, -30.5 dB at low frequency
+    assert figures["peak_db"] == pytest.approx(exact.max(), abs=0.01)
+    assert figures["peak_db"] == pytest.approx(20 * np.log10(0.03), abs=0.05)
+    assert figures["peak_hz"] < 1e3
+
+
+@pytest.mark.parametrize("where", [60, 200])
+def test_peak_gain_picks_the_largest(where):
+    frequency = np.logspace(0, 10, 201)
+    loop = np.full(201, 0.01 + 0j)
+    loop[where] = 0.2j
+    figures = measure.peak_gain(frequency, loop)
+    assert figures["peak_db"] == pytest.approx(20 * np.log10(0.2))
+    assert figures["peak_hz"] == pytest.approx(frequency[where])
+    assert figures["loop_dc_db"] == pytest.approx(-40)
+
+
+def test_tracking_loop_missing_injection(tmp_path):
+    write_tian(tmp_path, "cbuf_track", np.logspace(0, 10, 201), 0.09, 1e5, 30e6)
+    os.remove(tmp_path / "cbuf_track_vinj.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.track_figures(str(tmp_path))

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# measure_core.py   current gain of the buffer core
+# ---------------------------------------------------------------------------
+"""Reads the pin and output currents that benches/cbuf_core_mirror.sp wrote
+into its run folder and prints current_gain."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, read_values  # noqa: E402
+
+DRIVES = ("pos", "neg")
+NAMES = [f"{pin}_{drive}_a" for drive in DRIVES for pin in ("inp", "inn", "outp", "outn")]
+
+# below this change of differential pin current the two drives count as one
+SMALLEST_DRIVE = 1e-9
+
+
+def current_gain(values):
+    """Change of the differential current out of the outputs over the change
+    of the differential current drawn from the pins, between the two drives.
+    Every current is the one leaving the core at its pin, so a pin pulled
+    harder must push more current out of the output on its own side."""
+    def differential(drive, first, second):
+        return values[f"{first}_{drive}_a"] - values[f"{second}_{drive}_a"]
+
+    pins = differential("pos", "inp", "inn") - differential("neg", "inp", "inn")
+    outputs = differential("pos", "outp", "outn") - differential("neg", "outp", "outn")
+    if abs(pins) < SMALLEST_DRIVE:
+        raise MeasureError("the two drives give the same differential pin current")
+    return outputs / pins
+
+
+def figures(folder):
+    values = read_values(os.path.join(folder, "cbuf_core_mirror.txt"), NAMES)
+    return {"current_gain": current_gain(values)}
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: measure_core.py", file=sys.stderr)
+        return 2
+    try:
+        results = figures(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        print(f"measure_core.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
