@@ -4,13 +4,21 @@
 
 CONFIG  := signoff/tsushuntmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := modulator cbuf_rin cbuf_cmrr cbuf_lin cbuf_step cbuf_startup cbuf_cmfb cbuf_icm cbuf_track gmint_cmfb offset switch_ron
+BENCHES := modulator overload leak cbuf_rin cbuf_cmrr cbuf_lin cbuf_step cbuf_startup cbuf_cmfb cbuf_icm cbuf_track gmint_cmfb offset switch_ron
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 PYTHON  ?= python3
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON ?= $(PYTHON)
 DRAWN   := fbdac cbuf_core
+RECORDS := build/records
 
-.PHONY: sim-typ corners mismatch gds layout unit signoff test clean
+# corner crossings outside sign-off
+CROSSINGS         := signoff/records/crossings.toml
+CROSSING_CORNERS  := ss_cold_rclow ff_hot_lv_rchigh sf_hot fs_cold
+CROSSING_BENCHES  := cbuf_rin cbuf_lin cbuf_startup cbuf_cmfb cbuf_icm cbuf_track gmint_cmfb fbdac_out switch_ron offset
+CROSSING_EXTREMES := ss_cold_rclow ff_hot_lv_rchigh
+MISMATCH_CORNERS  := tt ss_cold ff_hot
+
+.PHONY: sim-typ corners mismatch crossings records gds layout unit signoff test clean
 
 # ---------------------------------------------------------------------------
 # Simulation
@@ -29,8 +37,45 @@ corners: gds
 	done
 
 mismatch: gds
-	signoff sim $(CONFIG) cbuf_cmrr --corner tt --samples 30
-	signoff sim $(CONFIG) offset --corner tt --samples 30
+	@status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+	  for bench in cbuf_cmrr offset; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 30 \
+	      --out $(RECORDS)/mismatch/$$bench/$$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+# Every run keeps its own folder and a miss does not stop the others, so
+# the whole record is there to read afterwards. The modulator takes about
+# 7 minutes a corner and runs at the two extreme crossings alone.
+crossings: gds
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner \
+	      --out $(RECORDS)/crossings/$$bench/$$corner || status=1; \
+	  done; \
+	done; \
+	for corner in $(CROSSING_EXTREMES); do \
+	  signoff sim $(CROSSINGS) modulator --corner $$corner \
+	    --out $(RECORDS)/crossings/modulator/$$corner || status=1; \
+	done; \
+	exit $$status
+
+records: gds
+	@status=0; \
+	for corner in ss_cold ff_hot; do \
+	  for bench in modulator_fixed modulator; do \
+	    signoff sim signoff/records/fixed_bias.toml $$bench --corner $$corner \
+	      --out $(RECORDS)/fixed_bias/$$bench/$$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Layout

@@ -21,8 +21,10 @@ Vtrim  ib_trim vdd 0
 * ---------------------------------------------------------------------------
 * Shunt, input resistors and drive
 * ---------------------------------------------------------------------------
-XRinp  0 pinp 0 sky130_fd_pr__res_high_po w=1 l=61.3
-XRinn  0 pinn 0 sky130_fd_pr__res_high_po w=1 l=61.3
+Vshp   shp 0 dc 0 ac 0
+Vshn   shn 0 dc 0 ac 0
+XRinp  shp pinp 0 sky130_fd_pr__res_high_po w=1 l=61.3
+XRinn  shn pinn 0 sky130_fd_pr__res_high_po w=1 l=61.3
 Idrvp  0 pinp  dc 0 ac 1u
 Idrvn  0 pinn  dc 0 ac 1u
 Vamp   pinp inp 0
@@ -56,7 +58,7 @@ Gservn 0 outn hold 0 1e-4
 
 .control
 set num_threads=1
-save i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn) v(inp) v(inn)
+save i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn) v(inp) v(inn) v(shp) v(shn)
 
 * Pin currents, currents into C1 and pin voltages of both drives go to the
 * run folder, where scripts/measure.py solves them for the two gains.
@@ -67,5 +69,18 @@ wrdata cbuf_cmrr_dm.txt i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn) v(inp) v(inn)
 alter @Idrvn[acmag] = 1u
 ac lin 1 1k 1k
 wrdata cbuf_cmrr_cm.txt i(Vamp) i(Vamn) i(Vmeasp) i(Vmeasn) v(inp) v(inn)
+
+* Shunt voltage at the far ends of the kit resistors, 1 V differential and
+* then 1 V common mode, with the current drives off.
+alter @Idrvp[acmag] = 0
+alter @Idrvn[acmag] = 0
+alter @Vshp[acmag] = 0.5
+alter @Vshn[acmag] = -0.5
+ac lin 1 1k 1k
+wrdata cbuf_cmrr_shunt_dm.txt i(Vmeasp) i(Vmeasn) v(shp) v(shn)
+
+alter @Vshn[acmag] = 0.5
+ac lin 1 1k 1k
+wrdata cbuf_cmrr_shunt_cm.txt i(Vmeasp) i(Vmeasn) v(shp) v(shn)
 .endc
 .end

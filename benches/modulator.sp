@@ -57,13 +57,18 @@ Cbit   bit   0      50f
 set num_threads=1
 save v(bit) v(vdd) i(vdd) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
 
-tran 100n 288.3u
+* Hold the time step to 20 ns and reltol to 1e-4. With longer steps the
+* first step after a clock edge spans the StrongARM's regeneration, and at
+* the default tolerance the comparator took the wrong sign on inputs of up
+* to 0.48 V and the retiming flip-flop changed state at the rising edge.
+option reltol=1e-4
+tran 100n 288.3u 0 20n
 let v1 = v(xmod.v1p) - v(xmod.v1n)
 let v2 = v(xmod.v2p) - v(xmod.v2n)
 wrdata modulator_pos.txt v(bit) v(vdd) i(vdd) v1 v2
 
 alter vshunt dc=-0.05
-tran 100n 288.3u
+tran 100n 288.3u 0 20n
 let v1 = v(xmod.v1p) - v(xmod.v1n)
 let v2 = v(xmod.v2p) - v(xmod.v2n)
 wrdata modulator_neg.txt v(bit) v(vdd) i(vdd) v1 v2

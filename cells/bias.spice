@@ -2,7 +2,8 @@
 * bias.spice   reference current distribution
 * ---------------------------------------------------------------------------
 * Every mirror leg is a repeated W=1 L=4 unit under a W=1 L=1 cascode, so
-* the narrow-width shift of Vth cancels in every ratio.
+* the narrow-width shift of Vth cancels in every ratio. The DAC leg alone is
+* 4 % longer to centre I1, which keeps its ratio within 0.3 % over the corners.
 .subckt bias vdd vss ibias ib_cbuf ib_gm ib_dac ib_trim
 
 * input, 4 units (10 uA), wide-swing cascode
@@ -38,8 +39,8 @@ XM12b n12b  ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XM13a ib_gm vcn   n12a vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM13b ib_gm vcn   n12b vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ib_dac, 1 unit (2.5 uA), sets I1 and I2
-XM14  n14   ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ib_dac, 2.42 uA, sets I1 and I2
+XM14  n14   ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.968 of a unit, I1 at full-scale input current
 XM15  ib_dac vcn  n14 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ib_trim, 1 unit (2.5 uA)

@@ -136,7 +136,7 @@ found two cases in how rows are judged. Both held for the plan.
      - Severity
      - Fix
      - Covered by
-   * - 15
+   * - C1
      - The rind and density_diff rows must be judged on the extracted drawn
        blocks, but the plan's one models configuration passed no extracted
        netlist to the modulator and cbuf_rin decks. A 5 % shift of MN's
@@ -147,9 +147,10 @@ found two cases in how rows are judged. Both held for the plan.
        (modulator, cbuf_rin and the rest) simulates the netlists extracted
        in the same run, and a missing layout fails the run. Until then the
        schematic result of each such row is held open in the pending list.
-     - rind and density_diff rows (schematic items pending until the cbuf
-       and fbdac layouts exist).
-   * - 16
+     - rind and density_diff rows. Both blocks are drawn, and every deck of
+       the models configuration simulates the buffer core and the DAC
+       extracted from the GDS that the same run builds.
+   * - C2
      - model_agreement and offset_trimmed have only a maximum, so a signed
        error of -0.05 or a residual of -0.8 mV would pass, and a worst taken
        over signed values hides a large negative one.
@@ -159,55 +160,131 @@ found two cases in how rows are judged. Both held for the plan.
        measurements get tests with errors of each sign and in both orders.
      - agree and calibrate benches (model, not built yet).
 
-3. Runs on the first cut
-========================
+3. Review of the first cut on transistors
+==========================================
 
-The findings that the built parts can already show were run in the
-sign-off run that `.ci/run` made in a clean clone, on the schematic (no
-layout is drawn yet). The table below gives the figures at the five corners,
-or over the 30 fixed-seed mismatch samples at tt.
+The first cut was reviewed by reading its cells, benches and pending list and
+by running its benches with small changes in a copy. Numbers 15 to 22 follow
+the review of the first cut and of the changed plan.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 30 20 20 20
+   :widths: 4 30 8 30 28
 
-   * - Finding
-     - Figure
-     - Limit
-     - Result
-     - Status
-   * - 1
-     - R_ind (cbuf_rin) at shunt common mode -50, 0 and +50 mV
-     - 20 to 1000 Ohm
-     - 163 to 354, 178 to 375 and 193 to 399 Ohm
-     - met; R_ind moves by about 12 % across the shunt's range, against the
-       plan's 76 to 820 Ohm before the fix
-   * - 11
-     - R_inc (cbuf_rin), phase margin of the input common-mode loop
-       (cbuf_icm)
-     - 10 kOhm or more, 45 deg or more
-     - 586 to 721 kOhm, 94.6 to 96.0 deg
-     - met
-   * - 6, 10
-     - offset in the normal and the calibration switch state (offset
-       bench), their difference, and the switches' on-resistance
-     - within +-16 mV, difference within +-20 uV, 15 Ohm or less
-     - -10.7 to +6.2 mV in both states, difference -1.4 to +2.4 uV,
-       switch_ron 7.6 to 12.5 Ohm
-     - met
-   * - 4, 13
-     - v1 and v2 peaks of the modulator bench at +-50 mV
-     - 0.3 V and 0.6 V differential
-     - 0.200 to 0.311 V and 0.222 to 0.561 V
-     - v1 missed at ff_hot only, where the MIM capacitor and the poly
-       resistor are both low (pending); v2 met
-   * - 7
-     - density_diff with IBIAS tracking res_high_po
-     - 0.44 to 0.56
-     - 0.480 to 0.484
-     - met on the schematic; the fixed-bias run is not made yet
-   * - 8
-     - every cbuf row at ss_cold (ss, 1.62 V, -40 C)
-     - as the rows
-     - all met (R_ind 292 Ohm, settling 104 ns, CMFB 65.4 deg)
-     - met; no PMOS diode sits in a branch from the input nodes to vdd
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - cbuf_cmrr divided the output by the common-mode pin current alone, so
+       the kit resistors' mismatch counted as conversion (9.4 to 48.8 dB,
+       where the current-driven figure is 37.8 to 67.1 dB).
+     - serious
+     - The deck writes both drives, and scripts/measure.py solves them for
+       the gains on the differential and common-mode parts of the pin
+       currents, split as in Safari and Azhari (Section IV).
+     - cmrr row over 30 samples, and known-answer tests with unequal pin
+       currents in the common-mode drive.
+   * - 16
+     - R_ind followed the input common mode, giving HD2 of -68 to -74 dBc at
+       50 mV with inn grounded. The rows at -50 and +50 mV of common mode
+       could not see it.
+     - serious
+     - The buffer's reference current tracks the input common mode and the
+       node-common sink is cascoded (the fourth rule, held through the
+       third). R_ind moves by about 2 Ohm over +-50 mV at tt.
+     - cbuf_lin rows hd2 and hd3 at every corner. hd2 is met at tt and
+       ff_hot and missed at ss_cold, sf_cold and fs_hot (pending, three
+       attempts in the note on HD2).
+   * - 17
+     - Linearity and CMRR pulled the sink in opposite directions, and the
+       trim devices XMR led the CMRR sensitivity.
+     - serious
+     - Tracking keeps MF a fixed share of MN and MQ a fixed share of MO,
+       so the trim devices take back only a few per cent of the
+       common-mode current. XMR at 5/8, every PMOS on ib at L = 16.
+     - cmrr row, hd2 row, and the sensitivity table in the note on the
+       buffer's CMRR (RSS of b/a 0.0010).
+   * - 18
+     - R_ind, R_inc, CMRR, settling, start-up and phase margin were computed
+       inside the decks, untested.
+     - margin
+     - Every deck writes what it measured, and scripts/measure.py computes
+       every figure, with known-answer tests.
+     - tests/test_project.py.
+   * - 19
+     - The first sensitivity table was made on the old figure and ranked
+       devices per millivolt.
+     - serious
+     - The table is made on b/a of the corrected figure, each device
+       shifted by its own sigma.
+     - the note on the buffer's CMRR.
+   * - 20
+     - The fourth rule first cut the wrong factor. A stiffer sink alone
+       needs an R_inc of several MOhm, close to the ideal sink whose CMRR
+       is 28.4 dB.
+     - serious
+     - Tracking cuts the second factor, the move of R_ind for each per cent
+       of MN's current, with R_inc near 0.8 MOhm.
+     - cbuf_rin (rinc_ohm), cbuf_lin, cmrr row.
+   * - 21
+     - -85 dBc of HD2 and HD3 left 0.3 dB of SNDR.
+     - margin
+     - The cbuf_lin rows are -90 dBc.
+     - hd2 and hd3 rows.
+   * - 22
+     - The current-driven CMRR leaves out the buffer's input asymmetry.
+     - minor
+     - cbuf_cmrr also prints asym_s, and the datasheet gives the rejection
+       of a shunt common-mode voltage with the kit resistors included.
+     - cbuf_cmrr (asym_s, shunt_cmr_db).
+
+4. Review of the buffer change
+==============================
+
+The tracking of the reference current changed the buffer's architecture, so
+the change was given, with the requirements, the plan and the findings above,
+to a reviewer who had no part in it before it was kept. Each case below was
+shown by a run in a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - XMR and XMD grew to 5/8, four times the gate area on node cmfb, and
+       the CMFB loop broken at the leaf port read 29.2 to 42.4 deg.
+     - serious
+     - The compensation capacitors on the outputs grew from 1 to 3.2 pF.
+     - cbuf_cmfb at every corner (56.8 to 66.9 deg on the schematic).
+   * - 24
+     - HD2 still missed at fs_hot (-76.0 dBc) and ss_cold (-85.3 dBc). The
+       same fs process at 85 C reads -90.1 dBc at 1.98 V, so the fs_hot
+       miss is a headroom effect at 1.62 V, not the common-mode current.
+     - serious
+     - None found in three attempts; the hd2 row stays pending with its
+       figures.
+     - hd2 row, the note on HD2.
+   * - 25
+     - The two loop benches rebuilt devices of the old cell around their
+       probes, and the tracking loop had no bench.
+     - margin
+     - The loop benches join the two leaves themselves and break each loop
+       at a leaf port. cbuf_track gives the tracking loop's gain, which
+       never reaches 0 dB (about -33 dB).
+     - cbuf_cmfb, cbuf_icm, cbuf_track (row track_gain, -10 dB or less),
+       and a test that the benches join every other port as cells/cbuf.spice
+       does.
+
+The reviewer also checked, and found sound, the CMRR over 30 samples at
+ss_cold and ff_hot, start-up from a supply ramp (about 5 us, no zero-current
+state since the bias block always sinks 10 uA from ib), the headroom of the
+cascoded sink at ss_cold and at the crossings, and the bias shift from the DC
+current of XRS (-4.8 to +2.3 %). The noise that XRS and the follower add
+modulates only common-mode currents and was estimated, not simulated.

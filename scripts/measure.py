@@ -305,6 +305,33 @@ def cmrr_figures(folder):
 
 
 # ---------------------------------------------------------------------------
+# Shunt common-mode rejection
+# ---------------------------------------------------------------------------
+
+def shunt_cmr_figures(folder):
+    """Rejection of a shunt common-mode voltage, kit resistors included.
+
+    Both drives sit at the shunt ends of the input resistors. The
+    differential part is the whole difference of the two ends, which is the
+    shunt voltage, so the figure is the common-mode voltage that gives the
+    same output as that shunt voltage."""
+    names = ["out_p", "out_n", "shunt_p", "shunt_n"]
+    drives = [read_point(os.path.join(folder, f"cbuf_cmrr_shunt_{drive}.txt"), names)
+              for drive in ("dm", "cm")]
+    voltages = [(drive["shunt_p"] - drive["shunt_n"], (drive["shunt_p"] + drive["shunt_n"]) / 2)
+                for drive in drives]
+    outputs = [split(drive["out_p"], drive["out_n"])[0] for drive in drives]
+    gain_d, gain_c = separate(voltages, outputs)
+    if gain_d == 0 or gain_c == 0:
+        raise MeasureError("a shunt drive left the output at zero")
+    return {"shunt_cmr_db": 20 * math.log10(abs(gain_d / gain_c))}
+
+
+def buffer_cmrr_figures(folder):
+    return {**cmrr_figures(folder), **shunt_cmr_figures(folder)}
+
+
+# ---------------------------------------------------------------------------
 # Buffer linearity
 # ---------------------------------------------------------------------------
 
@@ -532,7 +559,7 @@ BENCHES = {
     "modulator": modulator_figures,
     "offset": offset_figures,
     "cbuf_rin": rin_figures,
-    "cbuf_cmrr": cmrr_figures,
+    "cbuf_cmrr": buffer_cmrr_figures,
     "cbuf_lin": lin_figures,
     "cbuf_step": step_figures,
     "cbuf_startup": startup_figures,

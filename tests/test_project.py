@@ -684,3 +684,96 @@ def test_tracking_loop_missing_injection(tmp_path):
     os.remove(tmp_path / "cbuf_track_vinj.txt")
     with pytest.raises(measure.MeasureError):
         measure.track_figures(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Shunt common-mode rejection
+# ---------------------------------------------------------------------------
+
+def write_shunt(folder, gain_d, gain_c, drives=None):
+    """Both shunt drives of a buffer with the given gains per volt, each drive
+    carrying a little of the other part."""
+    ends = {"dm": (0.5, -0.49 + 1e-3j), "cm": (1.0, 0.998)}
+    for drive in drives or ("dm", "cm"):
+        shunt_p, shunt_n = ends[drive]
+        output_d = gain_d * (shunt_p - shunt_n) + gain_c * (shunt_p + shunt_n) / 2
+        write_point(folder / f"cbuf_cmrr_shunt_{drive}.txt",
+                    [*pair(output_d, 4e-9), shunt_p, shunt_n])
+
+
+@pytest.mark.parametrize("gain_d, gain_c", [(2.5e-5, 2.5e-8), (2.5e-5, -2.5e-8),
+                                            (-2.5e-5, 2.5e-8j), (2.5e-5, -1e-7)])
+def test_shunt_cmr_known_answer(tmp_path, gain_d, gain_c):
+    # The shunt voltage is the whole difference of the two ends; half of it
+    # would read 6.02 dB lower.
+    write_shunt(tmp_path, gain_d, gain_c)
+    expected = 20 * np.log10(abs(gain_d / gain_c))
+    assert measure.shunt_cmr_figures(str(tmp_path))["shunt_cmr_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_shunt_cmr_pure_drives(tmp_path):
+    # 1 V of shunt gives 10 uA out as a half difference, 1 V of common mode
+    # gives 10 nA, which is 60 dB.
+    write_point(tmp_path / "cbuf_cmrr_shunt_dm.txt", [1e-5, -1e-5, 0.5, -0.5])
+    write_point(tmp_path / "cbuf_cmrr_shunt_cm.txt", [3e-8, 1e-8, 1.0, 1.0])
+    assert measure.shunt_cmr_figures(str(tmp_path))["shunt_cmr_db"] == pytest.approx(60.0, abs=1e-6)
+
+
+def test_shunt_cmr_same_drive_twice(tmp_path):
+    write_shunt(tmp_path, 2.5e-5, 2.5e-8, drives=["cm"])
+    shutil.copy(tmp_path / "cbuf_cmrr_shunt_cm.txt", tmp_path / "cbuf_cmrr_shunt_dm.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.shunt_cmr_figures(str(tmp_path))
+
+
+def test_shunt_cmr_missing_drive(tmp_path):
+    write_shunt(tmp_path, 2.5e-5, 2.5e-8, drives=["dm"])
+    with pytest.raises(measure.MeasureError):
+        measure.shunt_cmr_figures(str(tmp_path))
+
+
+def test_shunt_cmr_garbled_drive(tmp_path):
+    write_shunt(tmp_path, 2.5e-5, 2.5e-8)
+    with open(os.path.join(CASES, "ac_point_garbled.txt")) as source:
+        (tmp_path / "cbuf_cmrr_shunt_dm.txt").write_text(source.read())
+    with pytest.raises(measure.MeasureError):
+        measure.shunt_cmr_figures(str(tmp_path))
+
+
+def test_cmrr_command_prints_both_figures(tmp_path):
+    write_cmrr(tmp_path, 1.0, 0.01)
+    write_shunt(tmp_path, 2.5e-5, -2.5e-8)
+    result = subprocess.run([sys.executable, SCRIPT, "cbuf_cmrr"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0
+    assert "cmrr_db = 40" in result.stdout
+    assert "shunt_cmr_db = 60\n" in result.stdout
+
+
+def test_cmrr_command_fails_without_the_shunt_drives(tmp_path):
+    write_cmrr(tmp_path, 1.0, 0.01)
+    result = subprocess.run([sys.executable, SCRIPT, "cbuf_cmrr"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Fixed-bias deck
+# ---------------------------------------------------------------------------
+
+def deck_statements(name):
+    """The lines of a bench deck that are not comments, after its title."""
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", name)) as handle:
+        lines = handle.read().splitlines()[1:]
+    return [line.split() for line in lines if line.strip() and not line.startswith("*")]
+
+
+def test_fixed_bias_deck_differs_only_in_the_bias():
+    tracking = deck_statements("modulator.sp")
+    fixed = deck_statements("modulator_fixed.sp")
+    reference = [words for words in tracking if words[0] in ("Vbg", "XRbias", "Vsense", "Fcopy")]
+    assert [words[0] for words in reference] == ["Vbg", "XRbias", "Vsense", "Fcopy"]
+    assert [words for words in fixed if words[0] == "Ibias"] == [["Ibias", "vdd", "ibias", "10u"]]
+    assert [words for words in fixed if words[0] != "Ibias"] == \
+        [words for words in tracking if words not in reference]
