@@ -52,7 +52,7 @@ mismatch: gds
 
 # Every run keeps its own folder and a miss does not stop the others, so
 # the whole record is there to read afterwards. The modulator takes about
-# 7 minutes a corner and runs at the two extreme crossings alone.
+# 25 minutes a corner and runs at the two extreme crossings alone.
 crossings: gds
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \

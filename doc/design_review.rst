@@ -54,7 +54,9 @@ entry says where it will come, and the item stands in the pending list.
      - margin
      - C1 = 40 pF, gm2 = 13.3 uS, k2/k1 = 3, stated v1 and v2 ranges.
      - modulator bench prints v1_peak_v and v2_peak_v at every corner
-       (project rows v1_range and v2_range).
+       (project rows v1_range and v2_range). Its transient runs at a 20 ns
+       step and reltol of 1e-4, because at the default step the comparator
+       took the wrong sign and threw both integrators past their ranges.
    * - 5
      - Quantisation noise was counted at 95 dB, where a loop model gives 91
        to 94 dB (88.8 dB at ff_hot).
@@ -73,10 +75,12 @@ entry says where it will come, and the item stands in the pending list.
      - The gain budget left out the 256-cycle window (+-2 %) and integrator
        1's leak (0.8 %), and a fixed 10 uA bias gives 0.569 at ff_hot.
      - margin
-     - Both terms budgeted, I1 centred on the typical density, IBIAS tracks
-       res_high_po in every bench.
-     - density_diff at every corner. The recorded fixed-bias run for the
-       datasheet is not made yet.
+     - Both terms budgeted, I1 centred on the full-scale input current
+       (2.42 uA with the drawn 20.29 kOhm resistors, ib_dac unit at
+       L = 4.15), IBIAS tracks res_high_po in every bench.
+     - density_diff at every corner, the leak bench (project rows leak1 and
+       leak2, leak1 pending at ff_hot and fs_hot), and a recorded modulator
+       run with a fixed 10 uA bias at ss_cold and ff_hot (make records).
    * - 8
      - At ss, -40 C, 1.62 V a PMOS diode above MN needs gm/I near 25 (80 dB
        of SNR alone) or 2.16 V of stack.
@@ -89,7 +93,8 @@ entry says where it will come, and the item stands in the pending list.
        outside the supply.
      - margin
      - Stated stable input range +-60 mV, recovery bench after overload.
-     - Overload recovery bench and its project row (not built yet).
+     - overload bench, +120 mV for 24 cycles, and the project row recover
+       (32 cycles or less) at every corner.
    * - 10
      - An input-node sink had neither headroom nor low noise.
      - serious
@@ -114,7 +119,7 @@ entry says where it will come, and the item stands in the pending list.
      - minor
      - gm2 linear over 0.35 V, C2 = 30 pF, stable range +-60 mV.
      - v1_peak_v and v2_peak_v of the modulator bench at every corner, and
-       the overload bench (not built yet).
+       the overload bench (row recover).
    * - 14
      - The trim residual left out the switch term (0.41 mV).
      - serious
@@ -288,3 +293,81 @@ state since the bias block always sinks 10 uA from ib), the headroom of the
 cascoded sink at ss_cold and at the crossings, and the bias shift from the DC
 current of XRS (-4.8 to +2.3 %). The noise that XRS and the follower add
 modulates only common-mode currents and was estimated, not simulated.
+
+5. Runs
+=======
+
+The table below gives the figures that cover the findings, from the `.ci/run`
+in a clean clone on the revision that the datasheet describes. The buffer core
+and the feedback DAC are simulated extracted; the other blocks are simulated
+from their netlists with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 20 20 20
+
+   * - Finding
+     - Figure
+     - Limit
+     - Result
+     - Status
+   * - 1
+     - R_ind (cbuf_rin) at shunt common mode -50, 0 and +50 mV
+     - 20 to 1000 Ohm
+     - 183 to 388, 184 to 394 and 186 to 402 Ohm
+     - met; R_ind moves by about 2 Ohm across the shunt's range at tt
+   * - 4, 13
+     - v1 and v2 peaks of the modulator bench at +-50 mV
+     - 0.3 V and 0.6 V differential
+     - 0.188 to 0.249 V and 0.171 to 0.309 V
+     - met
+   * - 6, 10
+     - offset, its difference between switch states, switch on-resistance
+     - within +-16 mV, within +-20 uV, 15 Ohm or less
+     - -6.9 to +10.6 mV, -1.8 to +2.4 uV, 7.6 to 12.5 Ohm
+     - met
+   * - 7
+     - density_diff with IBIAS tracking res_high_po
+     - 0.44 to 0.56
+     - 0.496 to 0.504
+     - met
+   * - 9, 13
+     - cycles to recover after +120 mV (overload bench)
+     - 32 or less
+     - 17 to 26
+     - met
+   * - 11
+     - R_inc, phase margin of the input common-mode loop
+     - 10 kOhm or more, 45 deg or more
+     - 662 to 853 kOhm, 91.2 to 92.5 deg
+     - met
+   * - 15, 17, 19
+     - cmrr_db over 30 samples
+     - 45 dB or more
+     - 51.0 to 84.4 dB
+     - met
+   * - 16, 20, 21, 24
+     - HD2 and HD3 of cbuf_lin at 50 mV
+     - -90 dBc or less
+     - HD2 -92.3 to -76.0 dBc, HD3 -124.5 to -93.7 dBc
+     - HD2 missed at ss_cold, sf_cold and fs_hot (pending); HD3 met
+   * - 22
+     - shunt_cmr_db, asym_s over 30 samples
+     - none
+     - 73.3 to 109.3 dB, 6.8 nS to 0.56 uS
+     - reported
+   * - 23
+     - phase margin of the buffer's output CMFB loop
+     - 45 deg or more
+     - 54.4 to 66.2 deg
+     - met
+   * - 25
+     - peak gain of the tracking loop
+     - -10 dB or less
+     - -33.7 to -33.5 dB
+     - met
+   * - 7
+     - differential resistance of the C1 and C2 nodes (leak bench)
+     - 10 MOhm and 5.3 MOhm or more
+     - 1.22 to 26.7 MOhm and 5.50 to 63.2 MOhm
+     - leak1 missed at ff_hot and fs_hot (pending); leak2 met

@@ -32,6 +32,21 @@ current into every block.
    trimdac(trim) ---+               fbdac I1                       fbdac I2 <------------ d, db -----------+
 ```
 
+The buffer is two leaf cells under cells/cbuf.spice. Its core
+(cells/cbuf_core.spice) holds the matched devices: the common-gate pair MN,
+whose gates are crossed to the fold nodes, the folded diodes MF that give
+R_ind = 1/gm_n - 1/gm_f, the output mirrors MO, the drain and output sources
+MP and MQ on one reference diode, the CMFB trim devices MR and every cascode.
+It is drawn. The bias leaf (cells/cbuf_bias.spice) holds the mirror
+references, the cascoded sink at node common, the output CMFB and the
+common-mode tracking. A PMOS follower copies node common, which follows the
+input common mode, and a 1.15 MOhm res_high_po turns its move into a change
+of the buffer's reference current. Every current of the buffer then scales
+with the input common mode, so MF stays a fixed share of MN and MQ a fixed
+share of MO at signal frequency. That keeps R_ind flat against the shunt's
+common mode and keeps the common-mode pin current out of the differential
+output.
+
 ## 2. Pins
 
 The top-level subcircuit tsushuntmod (cells/tsushuntmod.spice) has the pins
@@ -40,7 +55,7 @@ listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | inp, inn | input | shunt sense lines; inn is the line at ground |
-| ibias | input | 10 uA reference current into the pin (see section 4) |
+| ibias | input | 10 uA reference current into the pin (see section 6) |
 | clk | input | 1 MHz clock |
 | trim5 ... trim0 | input | offset trim code, offset binary, mid-scale 32 |
 | cal | input | high during the start-up offset search: opens Sp and Sn, closes Sgp and Sgn |
@@ -49,122 +64,267 @@ listed below.
 
 ## 3. Results
 
-Every figure below comes from one `signoff run signoff/tsushuntmod.toml`,
-made by `.ci/run` in a clean clone, on the circuits of this revision and on
-the schematic: every
-block is simulated from its SPICE netlist with estimated wire loads, and no
-layout is extracted yet. Rows with a corner range hold at the five corners
-tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
-1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs, 1.62 V,
-85 C). Mismatch rows use 30 fixed-seed samples at tt.
+Every figure in the table below comes from one `.ci/run` in a clean clone
+with an empty HOME, which ran `signoff run` on signoff/tsushuntmod.toml,
+signoff/cbuf_core.toml and signoff/fbdac.toml on this revision. The buffer
+core and the feedback DAC are simulated extracted from the GDS that the same
+run built, with their wiring capacitance. The other blocks (bias, cbuf_bias,
+gmint, comp, trimdac, the input switches and the standard cells) are simulated
+from their SPICE netlists with estimated wire loads, so signoff reports every
+modulator row as met on the schematic. Rows with a corner range hold at the
+five corners tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
+ff_hot (ff, 1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs,
+1.62 V, 85 C). Mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| density_diff | 0.44 to 0.56 | 0.480 to 0.484 | five corners | schematic | met on the schematic; the specification binds it on the extracted core |
-| function_typ | 0.44 to 0.56 | 0.484 (0.746 and 0.262) | tt | schematic | met |
-| power | 400 uW or less | 370 uW | tt | schematic | met |
-| rind | 20 to 1000 Ohm | 178 to 375 Ohm | five corners | schematic | met on the schematic; the specification binds it extracted |
-| rind_stretch | 250 Ohm or less | 178 to 375 Ohm | five corners | schematic | missed at tt, ss_cold, ff_hot and fs_hot (stretch) |
-| cmrr | 45 dB or more | 9.4 to 48.8 dB | tt, 30 samples | schematic | not met, pending |
-| offset_untrimmed | -16 to +16 mV | -10.7 to +6.2 mV | tt, 30 samples | schematic | met |
+| density_diff | 0.44 to 0.56 | 0.496 to 0.504 | five corners | extracted core and DAC | met |
+| function_typ | 0.44 to 0.56 | 0.504 (0.754 and 0.250) | tt | extracted core and DAC | met |
+| power | 400 uW or less | 374 uW | tt | extracted core and DAC | met |
+| rind | 20 to 1000 Ohm | 184 to 394 Ohm | five corners | extracted core | met |
+| rind_stretch | 250 Ohm or less | 184 to 394 Ohm | five corners | extracted core | missed at four corners (stretch) |
+| cmrr | 45 dB or more | 51.0 to 84.4 dB | tt, 30 samples | extracted core | met |
+| offset_untrimmed | -16 to +16 mV | -6.9 to +10.6 mV | tt, 30 samples | extracted core and DAC | met |
 | offset_trimmed | 0.4 mV or less | not measured | | model | not built, pending |
 | sndr | 78 dB or more | not measured | | model | not built, pending |
-| buffer_settle | 200 ns or less | 97 to 120 ns | five corners | schematic | met |
-| buffer_overshoot | 25 % or less | 0.007 to 0.012 % | five corners | schematic | met |
-| buffer_cmfb_pm | 45 deg or more | 56.4 to 65.4 deg | five corners | schematic | met |
-| buffer_icm_pm | 45 deg or more | 94.6 to 96.0 deg | five corners | schematic | met |
-| gmint_cmfb_pm | 45 deg or more | 55.4 to 67.9 deg | five corners | schematic | met |
-| buffer_startup | 20 us or less | 1.8 to 2.6 us | five corners | schematic | met |
+| buffer_settle | 200 ns or less | 105.6 to 121.5 ns | five corners | extracted core | met |
+| buffer_overshoot | 25 % or less | 0.013 to 0.019 % | five corners | extracted core | met |
+| buffer_cmfb_pm | 45 deg or more | 54.4 to 66.2 deg | five corners | extracted core | met |
+| buffer_icm_pm | 45 deg or more | 91.2 to 92.5 deg | five corners | extracted core | met |
+| gmint_cmfb_pm | 45 deg or more | 55.4 to 67.9 deg | five corners | schematic gmint, extracted DAC | met |
+| buffer_startup | 20 us or less | 3.80 to 4.98 us | five corners | extracted core | met |
 | model_agreement | 0.02 or less | not measured | | model | not built, pending |
 | logic rows | | not measured | | | calibration logic not built, pending |
-| rind_cm_neg (review) | 20 to 1000 Ohm | 163 to 354 Ohm | five corners | schematic | met |
-| rind_cm_pos (review) | 20 to 1000 Ohm | 193 to 399 Ohm | five corners | schematic | met |
-| rinc (review) | 10 kOhm or more | 586 to 721 kOhm | five corners | schematic | met |
-| v1_range (review) | 0.3 V or less | 0.200 to 0.311 V | five corners | schematic | missed at ff_hot, pending |
-| v2_range (review) | 0.6 V or less | 0.222 to 0.561 V | five corners | schematic | met |
+| rind_cm_neg (review) | 20 to 1000 Ohm | 183 to 388 Ohm | five corners | extracted core | met |
+| rind_cm_pos (review) | 20 to 1000 Ohm | 186 to 402 Ohm | five corners | extracted core | met |
+| rinc (review) | 10 kOhm or more | 662 to 853 kOhm | five corners | extracted core | met |
+| hd2 (review) | -90 dBc or less | -92.3 to -76.0 dBc | five corners | extracted core | met at tt and ff_hot, missed at ss_cold, sf_cold and fs_hot, pending |
+| hd3 (review) | -90 dBc or less | -124.5 to -93.7 dBc | five corners | extracted core | met |
+| track_gain (review) | -10 dB or less | -33.7 to -33.5 dB | five corners | extracted core | met |
+| v1_range (review) | 0.3 V or less | 0.188 to 0.249 V | five corners | extracted core and DAC | met |
+| v2_range (review) | 0.6 V or less | 0.171 to 0.309 V | five corners | extracted core and DAC | met |
+| leak1 (review) | 10 MOhm or more | 1.22 to 26.7 MOhm | five corners | extracted core and DAC | missed at ff_hot (7.85) and fs_hot (1.22), pending |
+| leak2 (review) | 5.3 MOhm or more | 5.50 to 63.2 MOhm | five corners | extracted core and DAC | met |
+| recover (review) | 32 cycles or less | 17 to 26 cycles | five corners | extracted core and DAC | met |
 | switch_ron (review) | 15 Ohm or less | 7.6 to 12.5 Ohm | five corners | schematic | met |
-| offset_switch (review) | -20 to +20 uV | -1.4 to +2.4 uV | tt, 30 samples | schematic | met |
+| offset_switch (review) | -20 to +20 uV | -1.8 to +2.4 uV | tt, 30 samples | extracted core and DAC | met |
+| core_gain (cbuf_core alone) | 0.985 to 1.015 | 0.9998 to 1.0001 | five corners | extracted core | met |
+| dac_ratio (fbdac alone) | 0.98 to 1.02 | 0.990 to 1.001 | five corners | extracted DAC | met |
 
-cmrr_db refers both current gains to the currents at the buffer pins, so it
-is the buffer's own CMRR. Referred to the Norton current behind the 20 kOhm
-resistors it would read about 30 dB higher, because R_inc is about 35 times
-R_in, and it would still miss the limit in its worst sample.
+cmrr_db solves a differential and a common-mode current drive together for
+the gains on the differential and common-mode parts of the pin currents,
+split as in Safari and Azhari (Section IV), so the mismatch of the kit's input
+resistors is not counted as conversion. The same bench prints two figures
+without a limit. The buffer's input asymmetry (asym_s, the difference of the
+two pins' admittances to a common-mode pin voltage) reads 6.8 nS to 0.56 uS
+over the samples. The rejection of a shunt common-mode voltage at 1 kHz,
+referred to the input with the kit resistors included, reads 73.3 to 109.3 dB
+(shunt_cmr_db), which is what a coulomb counter sees. A one-sigma sensitivity
+run puts the RSS of b/a at 0.0010, led by MP, MF, MQ and MO (the note on the
+buffer's CMRR).
+
+The cbuf_lin bench sweeps inp from -60 to +60 mV in 5 mV steps with inn
+grounded and the buffer's outputs held, and takes HD2 and HD3 at 50 mV from a
+fifth-order fit. HD2 misses at ss_cold, sf_cold and fs_hot, by up to 14 dB
+at fs_hot, where the buffer's PMOS stacks run out of headroom at 1.62 V (the
+note on HD2).
 
 The modulator bench holds inn at ground, puts +50 mV and then -50 mV on inp,
 holds the trim code at 32 and cal low, and counts the ones of cycles 32 to
 287. Both integrators start at mid-supply, as they are after the start-up
-offset search, rather than at the rails of an open integrator's DC solution.
-It gave the ones densities below at each corner, in the same run.
+offset search. The transients run at a 20 ns maximum step and reltol of 1e-4,
+because at the default step the comparator took the wrong sign on inputs of
+up to 0.48 V (the note on wrong decisions). The densities at each corner of
+the same run are listed below.
 
 | Corner | density_pos | density_neg | density_diff | power_uw | v1_peak_v | v2_peak_v |
 |---|---|---|---|---|---|---|
-| tt | 0.746 | 0.262 | 0.484 | 370 | 0.296 | 0.449 |
-| ss_cold | 0.742 | 0.262 | 0.480 | 302 | 0.200 | 0.222 |
-| ff_hot | 0.746 | 0.266 | 0.480 | 459 | 0.311 | 0.561 |
-| sf_cold | 0.742 | 0.258 | 0.484 | 339 | 0.274 | 0.450 |
-| fs_hot | 0.742 | 0.258 | 0.484 | 322 | 0.216 | 0.242 |
+| tt | 0.754 | 0.250 | 0.504 | 374 | 0.216 | 0.221 |
+| ss_cold | 0.750 | 0.250 | 0.500 | 299 | 0.188 | 0.171 |
+| ff_hot | 0.750 | 0.254 | 0.496 | 472 | 0.249 | 0.309 |
+| sf_cold | 0.750 | 0.250 | 0.500 | 334 | 0.214 | 0.232 |
+| fs_hot | 0.754 | 0.250 | 0.504 | 329 | 0.212 | 0.212 |
 
-Run times were measured with `signoff sim` at tt on one ngspice thread, on
-the revision before the input switches were widened from W = 60 to 80 um.
-With the machine otherwise idle, the modulator deck took 419 s for its two
-288-cycle transients, 201 s for the +50 mV run (with the model load and the
-operating point) and 217 s for the -50 mV run, within the 4 minutes allowed
-for one transient. In the sign-off run, with the other benches and corners
-running beside it on the eight cores, each transient took 4.4 to 5.3
-minutes. Every block bench took 1.5 to 8.8 s at one corner. The whole
-`.ci/run` took about 5 to 10 minutes.
+The whole `.ci/run` took 41 minutes on eight cores, against the 30 minutes
+that the plan aims at. Each modulator corner took about 26 to 40 minutes of
+one thread for its two transients. One 288-cycle transient took 715 s of one
+thread at tt (ngspice's rusage, in a separate `signoff sim` run with other
+simulations beside it), three times the 4 minutes of the plan's budget. That
+budget stands in signoff/pending. Every block bench took 30 s or less at one
+corner, and the 90-cycle overload transient took about 3 to 5 minutes.
 
-## 4. Biasing requirement
+## 4. Corner crossings
+
+The sign-off corners pair slow transistors with high passives and fast with
+low, and run the skewed corners once each. `make crossings` runs each block's
+shortest bench once, outside sign-off, at the other combinations that the
+supply, temperature and passive ranges allow (signoff/records/crossings.toml):
+ss_cold_rclow (ss, 1.62 V, -40 C, resistors and capacitors low),
+ff_hot_lv_rchigh (ff, 1.62 V, 85 C, high), sf_hot (sf, 1.62 V, 85 C) and
+fs_cold (fs, 1.62 V, -40 C). The comparator has no bench of its own, so the
+whole modulator was run at the two extreme crossings only. The figures of
+that run, on the same revision, with the buffer core and the DAC extracted,
+are listed below.
+
+| Figure | ss_cold_rclow | ff_hot_lv_rchigh | sf_hot | fs_cold | Row |
+|---|---|---|---|---|---|
+| rind_ohm | 230 | 337 | 350 | 235 | met |
+| rinc_ohm | 635 k | 926 k | 790 k | 720 k | met |
+| hd2_db | -85.9 | -85.3 | -84.8 | -83.3 | missed at every crossing |
+| hd3_db | -102.4 | -104.4 | -106.7 | -101.9 | met |
+| settle_us (cbuf_startup) | 4.12 | 5.01 | 4.10 | 3.69 | met |
+| pm_deg (cbuf_cmfb) | 59.5 | 76.5 | 63.1 | 57.2 | met |
+| pm_deg (cbuf_icm) | 91.9 | 91.2 | 91.4 | 92.0 | met |
+| peak_db (cbuf_track) | -33.4 | -33.8 | -33.8 | -33.4 | met |
+| pm_deg (gmint_cmfb) | 54.2 | 68.9 | 68.4 | 55.3 | met |
+| i1_ratio (fbdac_out) | 0.9991 | 0.9974 | 0.9991 | 0.9988 | met |
+| ron_ohm (switch_ron) | 9.14 | 11.69 | 11.47 | 8.24 | met |
+| vos_mv (offset, no mismatch) | 0.265 | 0.260 | 0.263 | 0.261 | met |
+| density_diff (modulator) | 0.500 | 0.500 | | | met |
+| v1_peak_v, v2_peak_v (modulator) | 0.292, 0.447 | 0.188, 0.155 | | | met |
+| power_uw (modulator) | 397 | 285 | | | row at tt only |
+
+HD2 misses at every crossing, as at the three 1.62 V sign-off corners other
+than tt and ff_hot, and stands in signoff/pending with the hd2 row.
+
+## 5. Mismatch at the extreme corners
+
+`make mismatch` runs the CMRR and offset benches over the same 30 fixed-seed
+samples at tt, ss_cold and ff_hot. The ranges of that run are listed below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cmrr_db | 51.0 to 84.4 | 48.5 to 82.4 | 53.4 to 85.8 |
+| shunt_cmr_db | 73.3 to 109.3 | 72.3 to 101.2 | 72.2 to 108.5 |
+| vos_mv | -6.9 to +10.6 | -7.6 to +12.0 | -6.5 to +9.7 |
+| vos_switch_uv | -1.8 to +2.4 | -1.8 to +2.2 | -2.4 to +2.7 |
+
+Every sample meets the cmrr limit of 45 dB and lies within the +-16 mV trim
+span at all three corners.
+
+## 6. Biasing requirement
 
 IBIAS must be a bandgap voltage over a res_high_po resistor, as a
 power-management chip supplies it, so that I1 tracks the input resistors over
 the resistor corners. Every bench models it as an ideal 1.2 V over a kit
-120 kOhm res_high_po resistor, copied into the pin. The gain that an
-untracking fixed 10 uA bias would give has not been recorded yet.
+120 kOhm res_high_po resistor, copied into the pin. I1 is centred on the
+full-scale input current, 2.42 uA, because the drawn 20 kOhm resistors are
+20.29 kOhm at tt and R_ind, the switch and the wiring add about 0.29 kOhm a
+side.
 
-## 5. Use
+`make records` runs the modulator with an ideal fixed 10 uA into ibias in
+place of the tracking reference (signoff/records/fixed_bias.toml), on the same
+revision, with the buffer core and the DAC extracted. The figures are listed
+below beside the tracking reference of the sign-off run.
+
+| Corner | Bias | density_pos | density_neg | density_diff | power_uw |
+|---|---|---|---|---|---|
+| ff_hot | bandgap over poly | 0.750 | 0.254 | 0.496 | 472 |
+| ff_hot | fixed 10 uA | 0.785 | 0.219 | 0.566 | 423 |
+
+With the fixed bias, density_diff leaves the 0.44 to 0.56 window at ff_hot,
+where the input resistors are low, as the plan predicted (0.569). The
+fixed-bias run at ss_cold was not complete when this revision was made.
+
+## 7. Drawn blocks
+
+The buffer core and the feedback DAC are drawn by one short klayout.db script
+each (layout/cbuf_core.py, layout/fbdac.py, with the device helpers in
+layout/kit.py). `make gds` writes build/gds/, and every models run simulates
+both blocks extracted from that GDS with their wiring capacitance. Each block
+is also signed off alone in a configuration of kind analog, with DRC in the
+kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen,
+extraction, and one row on the block. The pictures are written by
+layout/png.py.
+
+| Block | Size | Placement | Row | Result |
+|---|---|---|---|---|
+| cbuf_core | 322.2 by 125.0 um | MF and MO in 28 fingers each, two rows in common centroid; MP, MQ and the reference diode in one L = 16 array on one centroid; MN, the cascodes and MR paired A B B A; dummies at every row end | core_gain, differential current gain with ideal bias, 0.985 to 1.015 | 0.9998 to 1.0001; DRC, LVS and extraction pass (40,256 um2, 4,121 fF of wiring) |
+| fbdac | 133.0 by 65.3 um | PMOS units in three rows whose source groups, reference and copy share one centroid; NMOS units in a 3 by 3 common-centroid array of pairs; dummies at row ends; every PMOS cascode in its own n-well | dac_ratio, I1 over the reference current, 0.98 to 1.02 | 0.990 to 1.001; DRC, LVS and extraction pass (8,691 um2, 707 fF of wiring) |
+
+![buffer core](doc/cbuf_core.png)
+
+![feedback DAC](doc/fbdac.png)
+
+Extraction moves R_ind at tt from 275.4 Ohm on the schematic to 292.7 Ohm,
+because the drawn W = 11.8 um units of MP run at a slightly different current
+density from the one-piece device in the schematic (model width bins). A
+30-sample mismatch run of the DAC's row alone read 0.981 to 1.026, so the
+plan's 2 % mirror budget covers about 1.6 sigma of the DAC. The row is judged
+without mismatch.
+
+## 8. Verification
+
+Every figure is computed by a tested script from what a deck writes into its
+run folder: scripts/measure.py for the modulator, offset and buffer benches,
+scripts/measure_loop.py for the leak and overload benches,
+scripts/measure_fbdac.py and scripts/measure_core.py for the drawn blocks'
+rows. The tests under tests/ give each measurement a signal with a known
+answer, both signs or orders wherever it picks a worst, and a missing or
+garbled input that must fail. They also check that the trim array matches its
+generator and that the loop benches join the buffer's two leaves as
+cells/cbuf.spice does, except at the probed port.
+
+The loop benches break each loop at a leaf port with a Tian probe:
+cbuf_cmfb in the line from the CMFB amplifier to the trim gates, cbuf_icm in
+both gate lines of MN, and cbuf_track at the follower's gate. The tracking
+loop's gain stays near -33 dB at every frequency, so its row bounds the peak
+gain rather than a phase margin.
+
+The planted faults below are applied to a copy of the project by
+`signoff run`, and each must turn a passing check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/cbuf_uncrossed_gates.patch | the gates of MN taken from their own fold nodes | rind row (R_ind about 5.1 kOhm) |
+| tests/faults/fbdac_swapped_steering.patch | d and db swapped on the second steering pair of the drawn DAC | LVS of signoff/fbdac.toml |
+
+## 9. Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which runs every bench at every corner and judges the figures),
 ngspice 45, the SKY130A process kit under `$PDK_ROOT`, and Python 3 with
-numpy and pytest. Only a `signoff run` whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in
+numpy, pytest and klayout. Only a `signoff run` whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. The make targets are listed below.
 
 | Command | What it does |
 |---|---|
 | `make sim-typ` | runs the whole modulator at typical with +50 mV and -50 mV on inp and prints the ones densities over 256 cycles |
 | `make corners` | runs every bench at every corner |
-| `make mismatch` | runs the CMRR and offset benches over 30 fixed-seed mismatch samples |
+| `make mismatch` | runs the CMRR and offset benches over 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot |
+| `make gds` | writes build/gds/ from the layout scripts |
+| `make layout` | builds the GDS, then signs off each drawn block in its own configuration |
+| `make crossings` | runs each block's shortest bench at the corner crossings (signoff/records/crossings.toml) |
+| `make records` | runs the modulator with a fixed 10 uA bias at ss_cold and ff_hot (signoff/records/fixed_bias.toml) |
 | `make test` | the checks of continuous integration: the project's own tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`make layout`, `make calibrate` and `make model` are not built yet. The
-drawn blocks, the Python model, the calibration logic and the planted faults
-stand in signoff/pending until they are.
+`make calibrate` and `make model` are not built yet.
 
-## 6. Parts not built yet
+## 10. Parts not built yet
 
 The parts below are specified but not built. Each stands in signoff/pending,
 and each carries a rule that its checks must keep.
 
 | Part | Rule its checks must keep |
 |---|---|
-| drawn cbuf core and fbdac | Once drawn, both get their layout key in signoff/tsushuntmod.toml, so that the modulator, cbuf_rin and every other deck that instantiates them simulate the netlists extracted in the same run, and a missing layout fails the run. Until then rind and density_diff are judged on the schematic, although the specification binds them on the extracted core. |
 | agree bench | density_error is the absolute difference between the model's and the transistors' ones density at +50 mV over 256 cycles, so that an error of either sign counts. |
 | calibrate bench | residual_mv is the largest absolute residual over the whole trim span, including +-15.3 and +-15.9 mV, so that a large negative residual is never hidden behind a small positive one. |
 | sndr bench | The noise is an estimate from .noise at the same corner and is labelled as one. |
 | calctl | Synthesisable SystemVerilog with a self-checking bench around the model, an Icarus reset test that fails on any unknown output, and the stock OpenROAD flow. |
 
-## 7. Files
+## 11. Files
 
 The files of the project are laid out as below.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top level |
-| benches/ | ngspice decks, one a bench of signoff/tsushuntmod.toml |
-| scripts/measure.py | figures of the modulator and offset benches from the waveforms they write |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| cells/ | one SPICE subcircuit a block, the buffer's two leaves and the level above them, and the top level |
+| layout/ | the drawing scripts of the drawn blocks, their device helpers and the picture script |
+| benches/ | ngspice decks, one a bench |
+| scripts/ | the measurements that turn what a deck writes into figures |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| signoff/records/ | configurations of recorded runs that are not sign-off (crossings, fixed bias) |
 | doc/design_review.rst | the review findings and the bench or row that covers each |
 | doc/notes/ | one short note for each design failure met, with its cause and fix |
-| tests/ | tests of the measurements, of generated netlists and of the devices that the phase-margin benches rebuild |
+| tests/ | tests of the measurements and of generated netlists, and the planted faults |
