@@ -571,19 +571,23 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def report(compute, program):
+    """Prints the figures of the run folder as ``name = value`` lines."""
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = compute(os.environ.get("SIGNOFF_DIR", "."))
     except MeasureError as error:
-        print(f"measure.py: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    return report(BENCHES[argv[1]], "measure.py")
 
 
 if __name__ == "__main__":

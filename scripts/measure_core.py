@@ -9,7 +9,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_values  # noqa: E402
+from measure import MeasureError, read_values, report  # noqa: E402
 
 DRIVES = ("pos", "neg")
 NAMES = [f"{pin}_{drive}_a" for drive in DRIVES for pin in ("inp", "inn", "outp", "outn")]
@@ -42,14 +42,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: measure_core.py", file=sys.stderr)
         return 2
-    try:
-        results = figures(os.environ.get("SIGNOFF_DIR", "."))
-    except MeasureError as error:
-        print(f"measure_core.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures, "measure_core.py")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_values  # noqa: E402
+from measure import MeasureError, read_values, report  # noqa: E402
 
 NODES = ("o1p", "o1n", "o2p", "o2n")
 NAMES = ["ref_a"] + [f"{node}_{level}_a" for node in NODES for level in ("high", "low")]
@@ -39,14 +39,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: measure_fbdac.py", file=sys.stderr)
         return 2
-    try:
-        results = figures(os.environ.get("SIGNOFF_DIR", "."))
-    except MeasureError as error:
-        print(f"measure_fbdac.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures, "measure_fbdac.py")
 
 
 if __name__ == "__main__":

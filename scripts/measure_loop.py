@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, read_wrdata
+from measure import MeasureError, read_wrdata, report
 
 CLOCK_PERIOD = 1e-6
 FULL_SCALE = 0.1
@@ -122,15 +122,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: measure_loop.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except MeasureError as error:
-        print(f"measure_loop.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(BENCHES[argv[1]], "measure_loop.py")
 
 
 if __name__ == "__main__":
