@@ -39,15 +39,27 @@ XMCF   vss     sense   yf      vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=1    a
 XRS    yf      ib      vss  sky130_fd_pr__res_high_po w=0.35 l=1250                                              $ 1.15 MOhm, sets R_inc near 0.8 MOhm
 
 * output common-mode feedback
+* Each output has its own sense pair, split at the sources by XRD so that it
+* stays linear while that output is 0.15 V or more from vref at the ends of
+* the integrator's swing. Undegenerated pairs in weak inversion saturate
+* there, the loop loses its gain and the outputs' common mode rises into the
+* PMOS cascodes. XMU supplies most of the current that XMS2 and XMS4 draw, so
+* XMD carries only about the trim current and the pairs stay near balance,
+* which keeps the common-mode error of the degenerated pairs to tens of mV.
 XRV1   vdd     vref    vss  sky130_fd_pr__res_high_po w=1 l=1100                                                 $ 2.5 uA divider, vref = vdd/2
 XRV2   vref    vss     vss  sky130_fd_pr__res_high_po w=1 l=1100
-XMT1   tail1   vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45    as=1.45    pd=10.58   ps=10.58    $ 2.5 uA tail
-XMT2   tail2   vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45    as=1.45    pd=10.58   ps=10.58
-XMS1   vdd     outp    tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58    $ weak inversion, wide input range
-XMS2   cmfb    vref    tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58
-XMS3   vdd     outn    tail2   vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58
-XMS4   cmfb    vref    tail2   vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58
-XMD    cmfb    cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=5     l=8    ad=1.45    as=1.45    pd=10.58   ps=10.58    $ ratio 1 to XMR
+XMT1   s1a     vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45    as=1.45    pd=10.58   ps=10.58    $ 2.5 uA, half of a pair's tail
+XMT2   s1b     vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45    as=1.45    pd=10.58   ps=10.58
+XMT3   s2a     vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45    as=1.45    pd=10.58   ps=10.58
+XMT4   s2b     vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45    as=1.45    pd=10.58   ps=10.58
+XRD1   s1a     s1b     vss  sky130_fd_pr__res_high_po w=0.35 l=88                                                $ 80 kOhm, 2.5 uA across it is 0.2 V of linear range
+XRD2   s2a     s2b     vss  sky130_fd_pr__res_high_po w=0.35 l=88
+XMS1   vdd     outp    s1a     vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58    $ weak inversion, 2/gm small beside XRD
+XMS2   cmfb    vref    s1b     vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58
+XMS3   vdd     outn    s2a     vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58
+XMS4   cmfb    vref    s2b     vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9     as=2.9     pd=20.58   ps=20.58
+XMU    cmfb    ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=13.2  l=16   ad=3.828   as=3.828   pd=26.98   ps=26.98    $ 3.3 uA of the 5 uA that XMS2 and XMS4 draw
+XMD    cmfb    cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=5     l=8    ad=1.45    as=1.45    pd=10.58   ps=10.58    $ ratio 1 to XMR, about 1.7 uA
 
 * common-mode compensation
 * The next stage loads the outputs mostly in the differential mode, so the
@@ -58,8 +70,8 @@ XCC2   outn    vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * wire loads, estimated
 CW1    common  vss     20f
 CW2    cmfb    vss     5f
-CW3    tail1   vss     3f
-CW4    tail2   vss     3f
+CW3    s1a     vss     3f
+CW4    s2a     vss     3f
 CW5    vref    vss     5f
 CW6    vcn     vss     5f
 CW7    vcp     vss     5f
