@@ -121,7 +121,8 @@ over the samples. The rejection of a shunt common-mode voltage at 1 kHz,
 referred to the input with the kit resistors included, reads 73.3 to 109.3 dB
 (shunt_cmr_db), which is what a coulomb counter sees. A one-sigma sensitivity
 run puts the RSS of b/a at 0.0010, led by MP, MF, MQ and MO (the note on the
-buffer's CMRR).
+buffer's CMRR); that run predates the degenerated sense pairs of the output
+common-mode loop, whose devices it does not include.
 
 The cbuf_lin bench sweeps inp from -60 to +60 mV in 5 mV steps with inn
 grounded and the buffer's outputs held, and takes HD2 and HD3 at 50 mV from a
@@ -169,20 +170,20 @@ are listed below.
 | Figure | ss_cold_rclow | ff_hot_lv_rchigh | sf_hot | fs_cold | Row |
 |---|---|---|---|---|---|
 | rind_ohm | 230 | 337 | 350 | 235 | met |
-| rinc_ohm | 635 k | 926 k | 790 k | 720 k | met |
-| hd2_db | -85.9 | -85.3 | -84.8 | -83.3 | missed at every crossing |
-| hd3_db | -102.4 | -104.4 | -106.7 | -101.9 | met |
-| settle_us (cbuf_startup) | 4.12 | 5.01 | 4.10 | 3.69 | met |
-| pm_deg (cbuf_cmfb) | 59.5 | 76.5 | 63.1 | 57.2 | met |
-| pm_deg (cbuf_icm) | 91.9 | 91.2 | 91.4 | 92.0 | met |
+| rinc_ohm | 635 k | 925 k | 789 k | 720 k | met |
+| hd2_db | -85.7 | -85.0 | -84.5 | -83.1 | missed at every crossing |
+| hd3_db | -102.3 | -104.1 | -106.3 | -101.8 | met |
+| settle_us (cbuf_startup) | 4.19 | 5.12 | 4.19 | 3.77 | met |
+| pm_deg (cbuf_cmfb) | 72.9 | 71.2 | 72.4 | 70.6 | met |
+| pm_deg (cbuf_icm) | 91.9 | 91.3 | 91.4 | 92.0 | met |
 | peak_db (cbuf_track) | -33.4 | -33.8 | -33.8 | -33.4 | met |
 | pm_deg (gmint_cmfb) | 54.2 | 68.9 | 68.4 | 55.3 | met |
 | i1_ratio (fbdac_out) | 0.9991 | 0.9974 | 0.9991 | 0.9988 | met |
 | ron_ohm (switch_ron) | 9.14 | 11.69 | 11.47 | 8.24 | met |
 | vos_mv (offset, no mismatch) | 0.265 | 0.260 | 0.263 | 0.261 | met |
 | density_diff (modulator) | 0.500 | 0.500 | | | met |
-| v1_peak_v, v2_peak_v (modulator) | 0.292, 0.447 | 0.188, 0.155 | | | met |
-| power_uw (modulator) | 397 | 285 | | | row at tt only |
+| v1_peak_v, v2_peak_v (modulator) | 0.290, 0.448 | 0.184, 0.151 | | | met |
+| power_uw (modulator) | 406 | 292 | | | row at tt only |
 
 HD2 misses at every crossing, as at the three 1.62 V sign-off corners other
 than tt and ff_hot, and stands in signoff/pending with the hd2 row.
@@ -194,10 +195,10 @@ samples at tt, ss_cold and ff_hot. The ranges of that run are listed below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cmrr_db | 51.0 to 84.4 | 48.5 to 82.4 | 53.4 to 85.8 |
-| shunt_cmr_db | 73.3 to 109.3 | 72.3 to 101.2 | 72.2 to 108.5 |
-| vos_mv | -6.9 to +10.6 | -7.6 to +12.0 | -6.5 to +9.7 |
-| vos_switch_uv | -1.8 to +2.4 | -1.8 to +2.2 | -2.4 to +2.7 |
+| cmrr_db | 50.9 to 86.0 | 48.3 to 79.8 | 53.2 to 84.1 |
+| shunt_cmr_db | 73.2 to 109.4 | 72.0 to 97.5 | 72.1 to 111.2 |
+| vos_mv | -7.8 to +9.9 | -9.1 to +11.0 | -7.0 to +9.1 |
+| vos_switch_uv | -1.8 to +2.0 | -1.8 to +2.0 | -2.4 to +2.5 |
 
 Every sample meets the cmrr limit of 45 dB and lies within the +-16 mV trim
 span at all three corners.
@@ -214,17 +215,21 @@ side.
 
 `make records` runs the modulator with an ideal fixed 10 uA into ibias in
 place of the tracking reference (signoff/records/fixed_bias.toml), on the same
-revision, with the buffer core and the DAC extracted. The figures are listed
-below beside the tracking reference of the sign-off run.
+revision, with the buffer core and the DAC extracted, and the same modulator
+bench with the tracking reference beside it. The figures of that run are
+listed below.
 
 | Corner | Bias | density_pos | density_neg | density_diff | power_uw |
 |---|---|---|---|---|---|
-| ff_hot | bandgap over poly | 0.750 | 0.254 | 0.496 | 472 |
-| ff_hot | fixed 10 uA | 0.785 | 0.219 | 0.566 | 423 |
+| ss_cold | bandgap over poly | 0.758 | 0.250 | 0.508 | 306 |
+| ss_cold | fixed 10 uA | 0.734 | 0.270 | 0.465 | 334 |
+| ff_hot | bandgap over poly | 0.750 | 0.254 | 0.496 | 483 |
+| ff_hot | fixed 10 uA | 0.785 | 0.219 | 0.566 | 433 |
 
 With the fixed bias, density_diff leaves the 0.44 to 0.56 window at ff_hot,
-where the input resistors are low, as the plan predicted (0.569). The
-fixed-bias run at ss_cold was not complete when this revision was made.
+where the input resistors are low, as the plan predicted (0.569), and falls to
+0.465 at ss_cold, where they are high. With the bandgap over poly it stays
+within 0.008 of 0.5 at both.
 
 ## 7. Drawn blocks
 

@@ -44,3 +44,5 @@ Each device was shifted by its own one-sigma threshold, one at a time, with no o
 | RSS | | 0.00099 |
 
 The RSS of b/a is 0.0010, against the budget of 0.003 that the tsushuntmod architecture sets in section 3. On the first cut the same run gave 0.0073, led by XMR at 0.0039 each and MF and MO at 0.0024 each.
+
+The sensitivity run predates the degenerated sense pairs of the buffer's output common-mode loop (the note on the integrator leak at the swing ends), and their devices (XMT1 to XMT4, XMS1 to XMS4, XRD1, XRD2, XMU) were not in it. Those pairs feed only node cmfb, which drives XMR1 and XMR2 together. After the change, `signoff sim signoff/tsushuntmod.toml cbuf_cmrr --corner tt --samples 30` read 50.9 to 86.0 dB on the schematic, where it read 51.0 to 84.4 dB before.
