@@ -79,7 +79,7 @@ entry says where it will come, and the item stands in the pending list.
        (2.42 uA with the drawn 20.29 kOhm resistors, ib_dac unit at
        L = 4.15), IBIAS tracks res_high_po in every bench.
      - density_diff at every corner, the leak bench (project rows leak1 and
-       leak2, leak1 pending at ff_hot and fs_hot), and a recorded modulator
+       leak2, leak1 pending at fs_hot), and a recorded modulator
        run with a fixed 10 uA bias at ss_cold and ff_hot (make records).
    * - 8
      - At ss, -40 C, 1.62 V a PMOS diode above MN needs gm/I near 25 (80 dB
@@ -319,47 +319,47 @@ from their netlists with estimated wire loads.
    * - 4, 13
      - v1 and v2 peaks of the modulator bench at +-50 mV
      - 0.3 V and 0.6 V differential
-     - 0.188 to 0.249 V and 0.171 to 0.309 V
+     - 0.185 to 0.250 V and 0.170 to 0.308 V
      - met
    * - 6, 10
      - offset, its difference between switch states, switch on-resistance
      - within +-16 mV, within +-20 uV, 15 Ohm or less
-     - -6.9 to +10.6 mV, -1.8 to +2.4 uV, 7.6 to 12.5 Ohm
+     - -7.8 to +9.9 mV, -1.8 to +2.0 uV, 7.6 to 12.5 Ohm
      - met
    * - 7
      - density_diff with IBIAS tracking res_high_po
      - 0.44 to 0.56
-     - 0.496 to 0.504
+     - 0.496 to 0.508
      - met
    * - 9, 13
      - cycles to recover after +120 mV (overload bench)
      - 32 or less
-     - 17 to 26
+     - 18 to 29
      - met
    * - 11
      - R_inc, phase margin of the input common-mode loop
      - 10 kOhm or more, 45 deg or more
-     - 662 to 853 kOhm, 91.2 to 92.5 deg
+     - 661 to 852 kOhm, 91.2 to 92.6 deg
      - met
    * - 15, 17, 19
      - cmrr_db over 30 samples
      - 45 dB or more
-     - 51.0 to 84.4 dB
+     - 50.9 to 86.0 dB
      - met
    * - 16, 20, 21, 24
      - HD2 and HD3 of cbuf_lin at 50 mV
      - -90 dBc or less
-     - HD2 -92.3 to -76.0 dBc, HD3 -124.5 to -93.7 dBc
+     - HD2 -92.2 to -75.8 dBc, HD3 -124.4 to -93.6 dBc
      - HD2 missed at ss_cold, sf_cold and fs_hot (pending); HD3 met
    * - 22
      - shunt_cmr_db, asym_s over 30 samples
      - none
-     - 73.3 to 109.3 dB, 6.8 nS to 0.56 uS
+     - 73.2 to 109.4 dB, 6.8 nS to 0.56 uS
      - reported
    * - 23
      - phase margin of the buffer's output CMFB loop
      - 45 deg or more
-     - 54.4 to 66.2 deg
+     - 64.1 to 78.0 deg
      - met
    * - 25
      - peak gain of the tracking loop
@@ -369,5 +369,5 @@ from their netlists with estimated wire loads.
    * - 7
      - differential resistance of the C1 and C2 nodes (leak bench)
      - 10 MOhm and 5.3 MOhm or more
-     - 1.22 to 26.7 MOhm and 5.50 to 63.2 MOhm
-     - leak1 missed at ff_hot and fs_hot (pending); leak2 met
+     - 3.29 to 41.1 MOhm and 5.48 to 62.3 MOhm
+     - leak1 missed at fs_hot (pending); leak2 met

@@ -45,7 +45,9 @@ of the buffer's reference current. Every current of the buffer then scales
 with the input common mode, so MF stays a fixed share of MN and MQ a fixed
 share of MO at signal frequency. That keeps R_ind flat against the shunt's
 common mode and keeps the common-mode pin current out of the differential
-output.
+output. The output CMFB senses each output with its own source-degenerated
+pair, which stays linear over the 0.15 V that each output moves at the ends
+of the integrator's range, so the C1 common mode holds there.
 
 ## 2. Pins
 
@@ -78,36 +80,36 @@ ff_hot (ff, 1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs,
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| density_diff | 0.44 to 0.56 | 0.496 to 0.504 | five corners | extracted core and DAC | met |
-| function_typ | 0.44 to 0.56 | 0.504 (0.754 and 0.250) | tt | extracted core and DAC | met |
-| power | 400 uW or less | 374 uW | tt | extracted core and DAC | met |
+| density_diff | 0.44 to 0.56 | 0.496 to 0.508 | five corners | extracted core and DAC | met |
+| function_typ | 0.44 to 0.56 | 0.496 (0.750 and 0.254) | tt | extracted core and DAC | met |
+| power | 400 uW or less | 383 uW | tt | extracted core and DAC | met |
 | rind | 20 to 1000 Ohm | 184 to 394 Ohm | five corners | extracted core | met |
 | rind_stretch | 250 Ohm or less | 184 to 394 Ohm | five corners | extracted core | missed at four corners (stretch) |
-| cmrr | 45 dB or more | 51.0 to 84.4 dB | tt, 30 samples | extracted core | met |
-| offset_untrimmed | -16 to +16 mV | -6.9 to +10.6 mV | tt, 30 samples | extracted core and DAC | met |
+| cmrr | 45 dB or more | 50.9 to 86.0 dB | tt, 30 samples | extracted core | met |
+| offset_untrimmed | -16 to +16 mV | -7.8 to +9.9 mV | tt, 30 samples | extracted core and DAC | met |
 | offset_trimmed | 0.4 mV or less | not measured | | model | not built, pending |
 | sndr | 78 dB or more | not measured | | model | not built, pending |
-| buffer_settle | 200 ns or less | 105.6 to 121.5 ns | five corners | extracted core | met |
-| buffer_overshoot | 25 % or less | 0.013 to 0.019 % | five corners | extracted core | met |
-| buffer_cmfb_pm | 45 deg or more | 54.4 to 66.2 deg | five corners | extracted core | met |
-| buffer_icm_pm | 45 deg or more | 91.2 to 92.5 deg | five corners | extracted core | met |
+| buffer_settle | 200 ns or less | 105.6 to 121.6 ns | five corners | extracted core | met |
+| buffer_overshoot | 25 % or less | 0.011 to 0.014 % | five corners | extracted core | met |
+| buffer_cmfb_pm | 45 deg or more | 64.1 to 78.0 deg | five corners | extracted core | met |
+| buffer_icm_pm | 45 deg or more | 91.2 to 92.6 deg | five corners | extracted core | met |
 | gmint_cmfb_pm | 45 deg or more | 55.4 to 67.9 deg | five corners | schematic gmint, extracted DAC | met |
-| buffer_startup | 20 us or less | 3.80 to 4.98 us | five corners | extracted core | met |
+| buffer_startup | 20 us or less | 3.90 to 5.08 us | five corners | extracted core | met |
 | model_agreement | 0.02 or less | not measured | | model | not built, pending |
 | logic rows | | not measured | | | calibration logic not built, pending |
 | rind_cm_neg (review) | 20 to 1000 Ohm | 183 to 388 Ohm | five corners | extracted core | met |
 | rind_cm_pos (review) | 20 to 1000 Ohm | 186 to 402 Ohm | five corners | extracted core | met |
-| rinc (review) | 10 kOhm or more | 662 to 853 kOhm | five corners | extracted core | met |
-| hd2 (review) | -90 dBc or less | -92.3 to -76.0 dBc | five corners | extracted core | met at tt and ff_hot, missed at ss_cold, sf_cold and fs_hot, pending |
-| hd3 (review) | -90 dBc or less | -124.5 to -93.7 dBc | five corners | extracted core | met |
+| rinc (review) | 10 kOhm or more | 661 to 852 kOhm | five corners | extracted core | met |
+| hd2 (review) | -90 dBc or less | -92.2 to -75.8 dBc | five corners | extracted core | met at tt (-90.3) and ff_hot, missed at ss_cold (-84.6), sf_cold (-87.1) and fs_hot (-75.8), pending |
+| hd3 (review) | -90 dBc or less | -124.4 to -93.6 dBc | five corners | extracted core | met |
 | track_gain (review) | -10 dB or less | -33.7 to -33.5 dB | five corners | extracted core | met |
-| v1_range (review) | 0.3 V or less | 0.188 to 0.249 V | five corners | extracted core and DAC | met |
-| v2_range (review) | 0.6 V or less | 0.171 to 0.309 V | five corners | extracted core and DAC | met |
-| leak1 (review) | 10 MOhm or more | 1.22 to 26.7 MOhm | five corners | extracted core and DAC | missed at ff_hot (7.85) and fs_hot (1.22), pending |
-| leak2 (review) | 5.3 MOhm or more | 5.50 to 63.2 MOhm | five corners | extracted core and DAC | met |
-| recover (review) | 32 cycles or less | 17 to 26 cycles | five corners | extracted core and DAC | met |
+| v1_range (review) | 0.3 V or less | 0.185 to 0.250 V | five corners | extracted core and DAC | met |
+| v2_range (review) | 0.6 V or less | 0.170 to 0.308 V | five corners | extracted core and DAC | met |
+| leak1 (review) | 10 MOhm or more | 3.29 to 41.1 MOhm | five corners | extracted core and DAC | missed at fs_hot (3.29), pending |
+| leak2 (review) | 5.3 MOhm or more | 5.48 to 62.3 MOhm | five corners | extracted core and DAC | met |
+| recover (review) | 32 cycles or less | 18 to 29 cycles | five corners | extracted core and DAC | met |
 | switch_ron (review) | 15 Ohm or less | 7.6 to 12.5 Ohm | five corners | schematic | met |
-| offset_switch (review) | -20 to +20 uV | -1.8 to +2.4 uV | tt, 30 samples | extracted core and DAC | met |
+| offset_switch (review) | -20 to +20 uV | -1.8 to +2.0 uV | tt, 30 samples | extracted core and DAC | met |
 | core_gain (cbuf_core alone) | 0.985 to 1.015 | 0.9998 to 1.0001 | five corners | extracted core | met |
 | dac_ratio (fbdac alone) | 0.98 to 1.02 | 0.990 to 1.001 | five corners | extracted DAC | met |
 
@@ -118,7 +120,7 @@ resistors is not counted as conversion. The same bench prints two figures
 without a limit. The buffer's input asymmetry (asym_s, the difference of the
 two pins' admittances to a common-mode pin voltage) reads 6.8 nS to 0.56 uS
 over the samples. The rejection of a shunt common-mode voltage at 1 kHz,
-referred to the input with the kit resistors included, reads 73.3 to 109.3 dB
+referred to the input with the kit resistors included, reads 73.2 to 109.4 dB
 (shunt_cmr_db), which is what a coulomb counter sees. A one-sigma sensitivity
 run puts the RSS of b/a at 0.0010, led by MP, MF, MQ and MO (the note on the
 buffer's CMRR); that run predates the degenerated sense pairs of the output
@@ -130,6 +132,16 @@ fifth-order fit. HD2 misses at ss_cold, sf_cold and fs_hot, by up to 14 dB
 at fs_hot, where the buffer's PMOS stacks run out of headroom at 1.62 V (the
 note on HD2).
 
+The leak bench holds each integrator's differential voltage at its range end
+and at zero with servos that are open at the measured frequencies, injects a
+differential current, and reads the resistance at 1 Hz. leak1 misses at
+fs_hot alone (3.29 MOhm, 41.1 MOhm at tt): at fs, 1.62 V and 85 C the output
+branch has about 0.52 V between node common and the output sources' headroom,
+and the 0.3 V swing leaves 0.22 V for the saturation margins of four devices.
+Three recorded attempts are in the note on the leak at the swing ends; the
+third reached 8.4 MOhm on the schematic for 8.7 dB of HD2 at tt and was not
+kept.
+
 The modulator bench holds inn at ground, puts +50 mV and then -50 mV on inp,
 holds the trim code at 32 and cal low, and counts the ones of cycles 32 to
 287. Both integrators start at mid-supply, as they are after the start-up
@@ -140,19 +152,21 @@ the same run are listed below.
 
 | Corner | density_pos | density_neg | density_diff | power_uw | v1_peak_v | v2_peak_v |
 |---|---|---|---|---|---|---|
-| tt | 0.754 | 0.250 | 0.504 | 374 | 0.216 | 0.221 |
-| ss_cold | 0.750 | 0.250 | 0.500 | 299 | 0.188 | 0.171 |
-| ff_hot | 0.750 | 0.254 | 0.496 | 472 | 0.249 | 0.309 |
-| sf_cold | 0.750 | 0.250 | 0.500 | 334 | 0.214 | 0.232 |
-| fs_hot | 0.754 | 0.250 | 0.504 | 329 | 0.212 | 0.212 |
+| tt | 0.750 | 0.254 | 0.496 | 383 | 0.218 | 0.226 |
+| ss_cold | 0.758 | 0.250 | 0.508 | 306 | 0.185 | 0.170 |
+| ff_hot | 0.750 | 0.254 | 0.496 | 483 | 0.250 | 0.308 |
+| sf_cold | 0.750 | 0.250 | 0.500 | 342 | 0.214 | 0.232 |
+| fs_hot | 0.750 | 0.250 | 0.500 | 337 | 0.211 | 0.206 |
 
-The whole `.ci/run` took 41 minutes on eight cores, against the 30 minutes
-that the plan aims at. Each modulator corner took about 26 to 40 minutes of
-one thread for its two transients. One 288-cycle transient took 715 s of one
-thread at tt (ngspice's rusage, in a separate `signoff sim` run with other
-simulations beside it), three times the 4 minutes of the plan's budget. That
-budget stands in signoff/pending. Every block bench took 30 s or less at one
-corner, and the 90-cycle overload transient took about 3 to 5 minutes.
+The whole `.ci/run` took 35.5 minutes on eight cores, against the 30 minutes
+that the plan aims at. Each modulator corner took 30 to 34 minutes of one
+thread for its two transients, 15 to 17 minutes each (from the times of the
+run's files). One 288-cycle transient took 715 s of one thread at tt
+(ngspice's rusage, in a separate `signoff sim` run with other simulations
+beside it, on the revision before the output common-mode loop was
+degenerated), three times the 4 minutes of the plan's budget. That budget
+stands in signoff/pending. Every block bench took 30 s or less at one corner,
+and the 90-cycle overload transient took about 5 minutes.
 
 ## 4. Corner crossings
 
