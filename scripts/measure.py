@@ -583,11 +583,16 @@ def report(compute, program):
     return 0
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def command(benches, program, argv):
+    """Runs the bench named by the one argument and reports its figures."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: {program} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
-    return report(BENCHES[argv[1]], "measure.py")
+    return report(benches[argv[1]], program)
+
+
+def main(argv):
+    return command(BENCHES, "measure.py", argv)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, read_wrdata, report
+from measure import MeasureError, command, read_finite
 
 CLOCK_PERIOD = 1e-6
 FULL_SCALE = 0.1
@@ -22,15 +22,6 @@ LEAK_FLATNESS = 0.05
 LEAK_STATES = [f"d{bit}_{position}" for bit in (1, 0) for position in ("neg", "mid", "pos")]
 
 SETTLED_CYCLES = 32
-
-
-def read_run(path, names):
-    """read_wrdata, refusing a value that is not finite."""
-    run = read_wrdata(path, names)
-    for name, column in run.items():
-        if not np.all(np.isfinite(column)):
-            raise MeasureError(f"{path}: {name} is not finite")
-    return run
 
 
 # ---------------------------------------------------------------------------
@@ -67,7 +58,7 @@ def leak_figures(folder):
         resistances = []
         for state in LEAK_STATES:
             path = os.path.join(folder, f"leak{integrator}_{state}.txt")
-            run = read_run(path, names)
+            run = read_finite(path, names)
             voltage = run["vre"] + 1j * run["vim"]
             current = run["ire"] + 1j * run["iim"]
             try:
@@ -107,7 +98,7 @@ def recovery_cycles(time, drive, v1, v2, period=CLOCK_PERIOD, settled=SETTLED_CY
 
 
 def overload_figures(folder):
-    run = read_run(os.path.join(folder, "overload.txt"), ["drive", "v1", "v2"])
+    run = read_finite(os.path.join(folder, "overload.txt"), ["drive", "v1", "v2"])
     return {"recover_cycles": recovery_cycles(run["time"], run["drive"], run["v1"], run["v2"])}
 
 
@@ -119,10 +110,7 @@ BENCHES = {"leak": leak_figures, "overload": overload_figures}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: measure_loop.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    return report(BENCHES[argv[1]], "measure_loop.py")
+    return command(BENCHES, "measure_loop.py", argv)
 
 
 if __name__ == "__main__":
