@@ -158,10 +158,12 @@ the same run are listed below.
 | sf_cold | 0.750 | 0.250 | 0.500 | 342 | 0.214 | 0.232 |
 | fs_hot | 0.750 | 0.250 | 0.500 | 337 | 0.211 | 0.206 |
 
-The whole `.ci/run` took 35.5 minutes on eight cores, against the 30 minutes
-that the plan aims at. Each modulator corner took 30 to 34 minutes of one
-thread for its two transients, 15 to 17 minutes each (from the times of the
-run's files). One 288-cycle transient took 715 s of one thread at tt
+The whole `.ci/run` took 25.8 minutes on eight cores, within the 30 minutes
+that the plan aims at (an earlier run of the same circuits, with the
+machine less idle, took 35.5 minutes and gave the same figures). Each
+modulator corner took 22 to 25 minutes of one thread for its two transients,
+15 to 17 minutes for the first, while the block benches shared the cores,
+and 7 to 8 for the second (from the times of the run's files). One 288-cycle transient took 715 s of one thread at tt
 (ngspice's rusage, in a separate `signoff sim` run with other simulations
 beside it, on the revision before the output common-mode loop was
 degenerated), three times the 4 minutes of the plan's budget. That budget
