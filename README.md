@@ -159,8 +159,8 @@ the same run are listed below.
 | fs_hot | 0.750 | 0.250 | 0.500 | 337 | 0.211 | 0.206 |
 
 The whole `.ci/run` took 25.8 minutes on eight cores, within the 30 minutes
-that the plan aims at (an earlier run of the same circuits, with the
-machine less idle, took 35.5 minutes and gave the same figures). Each
+that the plan aims at (an earlier run of the same circuits took 35.5
+minutes and gave the same figures). Each
 modulator corner took 22 to 25 minutes of one thread for its two transients,
 15 to 17 minutes for the first, while the block benches shared the cores,
 and 7 to 8 for the second (from the times of the run's files). One 288-cycle transient took 715 s of one thread at tt
