@@ -18,7 +18,11 @@ CROSSING_BENCHES  := cbuf_rin cbuf_lin cbuf_startup cbuf_cmfb cbuf_icm cbuf_trac
 CROSSING_EXTREMES := ss_cold_rclow ff_hot_lv_rchigh
 MISMATCH_CORNERS  := tt ss_cold ff_hot
 
-.PHONY: sim-typ corners mismatch crossings records gds layout unit signoff test clean
+MODEL_OUT := build/model
+comma   := ,
+space   := $(empty) $(empty)
+
+.PHONY: sim-typ corners mismatch crossings records sweep model calibrate logic gds layout unit signoff test clean
 
 # ---------------------------------------------------------------------------
 # Simulation
@@ -76,6 +80,40 @@ records: gds
 	  done; \
 	done; \
 	exit $$status
+
+# One 288-cycle transient at each DC input, side by side.
+SWEEP_INPUTS := -0.06,-0.045,-0.03,-0.015,0,0.015,0.03,0.045,0.06
+
+sweep: gds
+	signoff sim signoff/records/density_sweep.toml modulator_dc --corner tt \
+	  --at vin=$(SWEEP_INPUTS) -j 8 --out $(RECORDS)/density_sweep
+
+# ---------------------------------------------------------------------------
+# Model and logic
+# ---------------------------------------------------------------------------
+
+# Each corner fits the model from its own block runs, so the corners run
+# side by side, one thread each.
+# A missed row still leaves its record, so the report is written first and
+# the status of the run decides the target's.
+model: gds
+	@status=0; \
+	signoff sim $(CONFIG) sndr --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  -j $(words $(CORNERS)) --out $(MODEL_OUT)/sndr || status=1; \
+	$(PYTHON) -m model.report sndr $(MODEL_OUT)/sndr sndr.txt || exit 1; \
+	cat sndr.txt; \
+	exit $$status
+
+calibrate: gds
+	@status=0; \
+	signoff sim $(CONFIG) calibrate --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	  -j $(words $(CORNERS)) --out $(MODEL_OUT)/calibrate || status=1; \
+	$(PYTHON) -m model.report calibrate $(MODEL_OUT)/calibrate || exit 1; \
+	exit $$status
+
+logic:
+	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) scripts/logic_flow.py
 
 # ---------------------------------------------------------------------------
 # Layout

@@ -12,8 +12,7 @@ tsushuntmod design review
 The plan was reviewed before design by reviewers who saw only the requirements
 and the plan, and the revised plan was reviewed once more. Each finding below
 gives the failing case, its severity, the fix taken into the design and the
-bench or row that covers it. Where the covering part is not built yet, the
-entry says where it will come, and the item stands in the pending list.
+bench or row that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,24 +30,26 @@ entry says where it will come, and the item stands in the pending list.
      - Input common-mode loop holds MN's current, the -1/gm_p device is
        biased from a scaled copy of MN's current, gm ratio 0.85 at 15 uA.
      - cbuf_rin (rind_ohm, and the project rows rind_cm_neg and rind_cm_pos
-       at -50 and +50 mV of shunt common mode), modulator with inn grounded.
-       The SNDR run is not built yet.
+       at -50 and +50 mV of shunt common mode), modulator with inn grounded,
+       and the sndr bench, whose model takes R_ind's conversion from the
+       cbuf_lin sweep with inn grounded.
    * - 2
      - I1 at the buffer inputs made the buffer carry the error current, and
        R_ind's cubic term gave HD3 of -77.5 dB.
      - serious
      - I1 enters the C1 nodes (fbdac o1p/o1n), so the buffer carries only the
        slow signal current.
-     - Top-level netlist (fbdac feeds v1p/v1n). The model's R_ind(i) fit and
-       the sndr row are not built yet.
+     - Top-level netlist (fbdac feeds v1p/v1n). The model's input conversion
+       is the cbuf_lin sweep at every corner, and the sndr row prints HD3.
    * - 3
      - The trim residual budget did not close (0.405 to 0.43 mV), and
        offset-binary steering reaches only +-15.75 mV.
      - serious
      - Sign search, then the nearer of the final code and its upper
        neighbour, DNL 0.15 LSB or less.
-     - calibrate row (model, not built yet) and a project row with the trim
-       DAC's mismatch samples (not built yet).
+     - calibrate bench (row offset_trimmed, model, trim DAC from its own run
+       at each corner) and the project row offset_trimmed_mismatch over 30
+       mismatch samples.
    * - 4
      - v1 peaked at 0.37 V (0.43 V at ff_hot), past gm2's linear range.
      - margin
@@ -62,7 +63,8 @@ entry says where it will come, and the item stands in the pending list.
        to 94 dB (88.8 dB at ff_hot).
      - margin
      - Budget carries 90 dB (88 dB at ff_hot).
-     - sndr row (model, not built yet).
+     - sndr bench, which prints the SNDR of the same record without noise
+       (snr_quiet_db, 91.8 to 92.5 dB over the corners).
    * - 6
      - Calibration trims through Sgp and Sgn, use runs through Sp and Sn,
        so switch mismatch stays untrimmed (0.21 mV at 3 sigma with 200 Ohm).
@@ -87,7 +89,8 @@ entry says where it will come, and the item stands in the pending list.
      - serious
      - No PMOS diode in a branch from the input nodes to vdd; cascoded PMOS
        sources with fixed gate bias, folding into NMOS diodes.
-     - cbuf benches at ss_cold. The .noise estimate is not built yet.
+     - cbuf benches at ss_cold, and the .noise estimate of the sndr bench at
+       every corner (finding 26).
    * - 9
      - DC inputs of 80 to 96 mV at ff_hot drive the second integrator far
        outside the supply.
@@ -101,7 +104,7 @@ entry says where it will come, and the item stands in the pending list.
      - Input nodes sit at I_MN R_in (about 0.3 V), no current source at the
        summing nodes, switches 15 Ohm.
      - cbuf operating point in cbuf_rin, offset bench in both switch states,
-       switch_ron row. The .noise estimate is not built yet.
+       switch_ron row, and the .noise estimate of the sndr bench.
    * - 11
      - A current-injecting common-mode loop holds R_inc near 180 Ohm, below
        R_ind, and had no stability bench.
@@ -112,8 +115,9 @@ entry says where it will come, and the item stands in the pending list.
      - The final comparison could not reach code 0 or code 64.
      - serious
      - Count whichever of c and c + 1 has no count yet, keep 63 at the top.
-     - calibrate row over the span including +-15.3 and +-15.9 mV (model,
-       not built yet).
+     - calibrate row over the span including +-15.3 and +-15.9 mV (model),
+       and the Icarus testbench of calctl over the same offsets at both ends
+       of the gain window.
    * - 13
      - v1 and v2 exceed their ranges at ff_hot with MIM and poly both low.
      - minor
@@ -124,7 +128,7 @@ entry says where it will come, and the item stands in the pending list.
      - The trim residual left out the switch term (0.41 mV).
      - serious
      - Triangular weighting of the 4096 counted bits.
-     - calibrate row (model, not built yet).
+     - calibrate row (model, the same weighting as calctl).
 
 2. Second review of the specification's checks
 ===============================================
@@ -163,7 +167,8 @@ found two cases in how rows are judged. Both held for the plan.
      - density_error is the absolute difference of the two densities, and
        residual_mv is the largest absolute residual over the trim span. Both
        measurements get tests with errors of each sign and in both orders.
-     - agree and calibrate benches (model, not built yet).
+     - agree and calibrate benches (model), and their tests with errors of
+       each sign in both orders (tests/test_model.py, tests/test_extract.py).
 
 3. Review of the first cut on transistors
 ==========================================
@@ -294,7 +299,61 @@ cascoded sink at ss_cold and at the crossings, and the bias shift from the DC
 current of XRS (-4.8 to +2.3 %). The noise that XRS and the follower add
 modulates only common-mode currents and was estimated, not simulated.
 
-5. Runs
+5. Findings met while building the model and the calibration logic
+===================================================================
+
+The cases below were met while the model, its parameter runs and the
+calibration controller were built and run, not in a separate review. Each
+was checked against the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The noise budget counted the buffer's drain and output sources at
+       gm/I of 5 /V but not the folded diodes MF and output mirrors MO,
+       which carry the signal at gm/I near 20 /V (about 3.5 pA/rtHz at C1),
+       nor the flicker noise of the reference of I1. The .noise estimate
+       reads 317 to 332 nV/rtHz over the band against 52, and the SNDR 65.6
+       to 66.4 dB against 78.
+     - serious
+     - None in this revision. Three attempts on the schematics reached
+       70.1 dB at tt (the note on modulator noise). The buffer's white floor
+       alone limits the SNR to 75 dB, so 78 dB needs a change of the
+       buffer's architecture, left to a reviewed revision of the plan.
+     - sndr row at every corner (pending, with its best figure), and the
+       note on modulator noise.
+   * - 27
+     - With the bit held, .noise counts the noise of the bias block and the
+       DAC's NMOS reference, which sets the size of I1, as input noise at
+       full scale. In the loop the bit stream multiplies it.
+     - margin
+     - The noise run is split device by device. The reference path's share
+       scales I1 in the model with its own spectrum, so its white part folds
+       back whole and its 1/f part reaches the band with the signal.
+     - tests of the split with known shares, and of the white and 1/f parts
+       of a DAC noise against the signal amplitude.
+   * - 28
+     - bit, the controller's input, is a keyword of SystemVerilog.
+     - minor
+     - The port is the escaped name \\bit, which netlists and the flow see
+       as bit.
+     - Icarus testbenches, Yosys with read_slang, the OpenROAD flow.
+   * - 29
+     - The flow times its slow and fast corners with one RC extraction, so
+       the fast corner's hold slack (0.19 ns after a 0.10 ns repair margin)
+       is not checked against the kit's minimum RC.
+     - minor
+     - Hold is repaired with a 0.10 ns margin. Not measured further.
+     - logic_hold_slack row, worst of both corners with a 5 % derate.
+
+6. Runs
 =======
 
 The table below gives the figures that cover the findings, from the `.ci/run`

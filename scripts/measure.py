@@ -195,6 +195,12 @@ def modulator_figures(folder):
     }
 
 
+def modulator_dc_figures(folder):
+    run = read_wrdata(os.path.join(folder, "modulator_dc.txt"),
+                      ["bit", "supply", "current", "v1", "v2"])
+    return {"density": ones_density(run["time"], run["bit"], run["supply"])}
+
+
 # ---------------------------------------------------------------------------
 # Offset
 # ---------------------------------------------------------------------------
@@ -557,6 +563,7 @@ def switch_figures(folder):
 
 BENCHES = {
     "modulator": modulator_figures,
+    "modulator_dc": modulator_dc_figures,
     "offset": offset_figures,
     "cbuf_rin": rin_figures,
     "cbuf_cmrr": buffer_cmrr_figures,
