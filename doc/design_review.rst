@@ -64,7 +64,7 @@ bench or row that covers it.
      - margin
      - Budget carries 90 dB (88 dB at ff_hot).
      - sndr bench, which prints the SNDR of the same record without noise
-       (snr_quiet_db, 91.8 to 92.5 dB over the corners).
+       (snr_quiet_db, 91.6 to 93.9 dB over the corners).
    * - 6
      - Calibration trims through Sgp and Sgn, use runs through Sp and Sn,
        so switch mismatch stays untrimmed (0.21 mV at 3 sigma with 200 Ohm).
@@ -321,7 +321,7 @@ was checked against the runs named.
        which carry the signal at gm/I near 20 /V (about 3.5 pA/rtHz at C1),
        nor the flicker noise of the reference of I1. The .noise estimate
        reads 317 to 332 nV/rtHz over the band against 52, and the SNDR 65.6
-       to 66.4 dB against 78.
+       to 66.2 dB against 78.
      - serious
      - None in this revision. Three attempts on the schematics reached
        70.1 dB at tt (the note on modulator noise). The buffer's white floor
@@ -430,3 +430,30 @@ from their netlists with estimated wire loads.
      - 10 MOhm and 5.3 MOhm or more
      - 3.29 to 41.1 MOhm and 5.48 to 62.3 MOhm
      - leak1 missed at fs_hot (pending); leak2 met
+   * - 3, 12, 14, C2
+     - residual_mv of the calibrate bench over the span, at the corners and
+       over 30 mismatch samples at tt
+     - 0.4 mV or less
+     - 0.259 to 0.266 mV, and 0.236 to 0.297 mV
+     - met
+   * - 3, 12
+     - failures of the calctl testbench over the same offsets at gains 0.88
+       and 1.12, unknown outputs after reset
+     - 0 and 0
+     - 0 and 0
+     - met
+   * - 2, 5, 21, 26
+     - sndr_db of the model at -6 dBFS, and the same record without noise
+     - 78 dB or more
+     - 65.6 to 66.2 dB, and 91.6 to 93.9 dB
+     - sndr missed at every corner (pending)
+   * - C2
+     - density_error of the agree bench
+     - 0.02 or less
+     - 0 to 0.0117
+     - met
+   * - 29
+     - setup and hold slack of the routed calctl, worst of slow and fast
+     - 0 ns or more
+     - 471.8 ns and 0.186 ns
+     - met

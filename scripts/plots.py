@@ -175,7 +175,7 @@ def plot_corners(values, path):
     right.axvline(45, color="grey", linestyle="--", linewidth=0.8)
     right.set_xlabel("current CMRR at 1 kHz (dB), tt")
     right.set_ylabel("samples")
-    figure.suptitle("R_ind over the corners and CMRR over 30 samples, sign-off run, "
+    figure.suptitle("R_ind over the corners and CMRR over 30 samples, .ci/run sign-off run, "
                     "extracted core", fontsize=9)
     save(figure, path)
 

@@ -21,7 +21,8 @@ StrongARM comparator (comp) decides at the rising clock edge, and a
 standard-cell flip-flop retimes the bit on the falling edge. The feedback DAC
 (fbdac) has one output pair into each integrator. A 6-bit trim DAC (trimdac)
 steers into the buffer inputs, and a bias block (bias) mirrors the reference
-current into every block.
+current into every block. A calibration controller (calctl, synthesisable
+SystemVerilog) searches the trim code at power-up.
 
 ```
  inp --Sp--[R 20k]--+ in_p               +--- C1 40p ---+              +--- C2 30p ---+
@@ -57,23 +58,38 @@ listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | inp, inn | input | shunt sense lines; inn is the line at ground |
-| ibias | input | 10 uA reference current into the pin (see section 6) |
+| ibias | input | 10 uA reference current into the pin (see section 9) |
 | clk | input | 1 MHz clock |
 | trim5 ... trim0 | input | offset trim code, offset binary, mid-scale 32 |
 | cal | input | high during the start-up offset search: opens Sp and Sn, closes Sgp and Sgn |
 | bit | output | retimed modulator bit, changes after the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+The calibration controller calctl (rtl/calctl.sv) is hardened on its own and
+drives trim and cal. Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the modulator's 1 MHz clock, rising edge |
+| rst_n | input | asynchronous reset, active low; the search starts when it rises |
+| bit | input | the modulator's bit, written \bit in the RTL because bit is a keyword of SystemVerilog |
+| trim[5:0] | output | trim code, held after the search |
+| cal | output | high during the search |
+| done | output | high once the code is final, about 25 to 29 ms after reset |
+
 ## 3. Results
 
 Every figure in the table below comes from one `.ci/run` in a clean clone
 with an empty HOME, which ran `signoff run` on signoff/tsushuntmod.toml,
-signoff/cbuf_core.toml and signoff/fbdac.toml on this revision. The buffer
+signoff/cbuf_core.toml and signoff/fbdac.toml on revision d948194 (the later
+commits change only documents, curves and the wording of pending reasons).
+The model rows fit the model at each corner from block runs of the same
+netlists, and the logic rows come from Icarus and the routed block. The buffer
 core and the feedback DAC are simulated extracted from the GDS that the same
 run built, with their wiring capacitance. The other blocks (bias, cbuf_bias,
 gmint, comp, trimdac, the input switches and the standard cells) are simulated
 from their SPICE netlists with estimated wire loads, so signoff reports every
-modulator row as met on the schematic. Rows with a corner range hold at the
+modulator row, model rows included, as met or missed on the schematic. Rows with a corner range hold at the
 five corners tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
 ff_hot (ff, 1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs,
 1.62 V, 85 C). Mismatch rows use 30 fixed-seed samples at tt.
@@ -87,16 +103,22 @@ ff_hot (ff, 1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs,
 | rind_stretch | 250 Ohm or less | 184 to 394 Ohm | five corners | extracted core | missed at four corners (stretch) |
 | cmrr | 45 dB or more | 50.9 to 86.0 dB | tt, 30 samples | extracted core | met |
 | offset_untrimmed | -16 to +16 mV | -7.8 to +9.9 mV | tt, 30 samples | extracted core and DAC | met |
-| offset_trimmed | 0.4 mV or less | not measured | | model | not built, pending |
-| sndr | 78 dB or more | not measured | | model | not built, pending |
+| offset_trimmed | 0.4 mV or less | 0.259 to 0.266 mV | five corners, 17 offsets | model, trim DAC from its own run | met |
+| offset_trimmed_mismatch (project) | 0.4 mV or less | 0.236 to 0.297 mV | tt, 30 samples | model fitted to each sample | met |
+| sndr | 78 dB or more | 65.6 to 66.2 dB | five corners | model, noise an estimate from .noise | missed by 12 dB, pending |
+| sndr_stretch | 86 dB or more | 65.6 to 66.2 dB | five corners | model, noise an estimate | missed (stretch) |
 | buffer_settle | 200 ns or less | 105.6 to 121.6 ns | five corners | extracted core | met |
 | buffer_overshoot | 25 % or less | 0.011 to 0.014 % | five corners | extracted core | met |
 | buffer_cmfb_pm | 45 deg or more | 64.1 to 78.0 deg | five corners | extracted core | met |
 | buffer_icm_pm | 45 deg or more | 91.2 to 92.6 deg | five corners | extracted core | met |
 | gmint_cmfb_pm | 45 deg or more | 55.4 to 67.9 deg | five corners | schematic gmint, extracted DAC | met |
 | buffer_startup | 20 us or less | 3.90 to 5.08 us | five corners | extracted core | met |
-| model_agreement | 0.02 or less | not measured | | model | not built, pending |
-| logic rows | | not measured | | | calibration logic not built, pending |
+| model_agreement | 0.02 or less | 0 to 0.0117 | five corners | model against extracted core and DAC | met |
+| logic_bench | 0 failures | 0 | RTL | Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
+| logic_setup_slack | 0 ns or more | 471.8 ns | slow and fast Liberty, 5 % derate | routed calctl | met |
+| logic_hold_slack | 0 ns or more | 0.186 ns | slow and fast Liberty, 5 % derate | routed calctl | met |
+| logic_route | 0 violations | 0 | | routed calctl | met |
 | rind_cm_neg (review) | 20 to 1000 Ohm | 183 to 388 Ohm | five corners | extracted core | met |
 | rind_cm_pos (review) | 20 to 1000 Ohm | 186 to 402 Ohm | five corners | extracted core | met |
 | rinc (review) | 10 kOhm or more | 661 to 852 kOhm | five corners | extracted core | met |
@@ -158,19 +180,179 @@ the same run are listed below.
 | sf_cold | 0.750 | 0.250 | 0.500 | 342 | 0.214 | 0.232 |
 | fs_hot | 0.750 | 0.250 | 0.500 | 337 | 0.211 | 0.206 |
 
-The whole `.ci/run` took 25.8 minutes on eight cores, within the 30 minutes
-that the plan aims at (an earlier run of the same circuits took 35.5
-minutes and gave the same figures). Each
-modulator corner took 22 to 25 minutes of one thread for its two transients,
-15 to 17 minutes for the first, while the block benches shared the cores,
-and 7 to 8 for the second (from the times of the run's files). One 288-cycle transient took 715 s of one thread at tt
-(ngspice's rusage, in a separate `signoff sim` run with other simulations
-beside it, on the revision before the output common-mode loop was
-degenerated), three times the 4 minutes of the plan's budget. That budget
-stands in signoff/pending. Every block bench took 30 s or less at one corner,
-and the 90-cycle overload transient took about 5 minutes.
+The whole `.ci/run` took 60.7 minutes on eight cores, twice the 30 minutes
+that the plan aims at: 44 minutes for the rows of signoff/tsushuntmod.toml
+and 16.5 minutes for its three planted faults. Fifteen 288-cycle modulator
+transients (two a corner in the modulator bench, one in the agree bench) took
+11 to 14 minutes each with every core busy (from the times of the run's
+files). One such transient took 715 s of one thread at tt (ngspice's rusage,
+in a separate `signoff sim` run with other simulations beside it, on the
+revision before the output common-mode loop was degenerated), three times the
+4 minutes of the plan's budget. That budget stands in signoff/pending. Every
+block bench took 30 s or less at one corner, the 90-cycle overload transient
+about 5 minutes, and each calibrate run, with its 64-code trim sweep, about 2
+minutes.
 
-## 4. Corner crossings
+## 4. Model and noise
+
+The loop model (model/loop.py) solves the state equations below over each
+half clock period, v1 exactly and the i_gm term of v2 by a four-point
+Gauss-Legendre rule, with v1 the differential voltage at gmint's
+input, v2 at the comparator's, and every current the differential current
+into a node pair.
+
+```
+C1 dv1/dt = i_in(vin) + i_trim(code) + i_dac1[b] (1 + e(t)) - v1/R1
+C2 dv2/dt = i_gm(v1) + i_dac2[b] - v2/R2
+b = 1 when v2 > V_os,comp at the rising edge, applied to the DAC at the falling edge
+```
+
+Every sndr, calibrate and agree run fits these terms at its own corner or
+mismatch sample from block simulations of the same netlists that sign-off
+simulates (model/extract.py), as listed below.
+
+| Term | Block run |
+|---|---|
+| i_in(vin) | cbuf_lin: DC sweep of inp from -60 to +60 mV with inn grounded, outputs held |
+| i_trim(code) | trim_steps: the trim DAC through the buffer at codes 0 to 63 (31 to 33 for sndr and agree) |
+| i_dac1, i_dac2 | model_dac: fbdac from the bias chain, both levels, nodes at mid-supply |
+| i_gm(v1) | gmint_lin: DC sweep of v1 from -0.5 to +0.5 V, outputs held |
+| V_os,comp | comp_offset: decisions on a -40 to +40 mV ramp at gmint's output common mode |
+| R1, R2, C1, C2 | leak: admittance of each pair at 1 Hz, mid swing, both bits, every block attached |
+| input noise, e(t) | noise: .noise of the whole front end with the bit held, split device by device |
+
+ngspice's devices are silent in transient, so the noise is an estimate from
+.noise. The bias block and the DAC's NMOS reference set the size of I1, and
+in the loop the bit stream multiplies their noise. The model applies their
+share to I1 as e(t) with its own spectrum, and every other device's share as
+a white input noise at its density averaged over the band. Both are seeded.
+
+The sndr bench drives 50 mV (-6 dBFS of the 100 mV full scale) at 99.18 Hz,
+13 periods of a 131,072-cycle record, and takes the SNDR over 1.953 kHz (OSR
+256) with a 4-term Blackman-Harris window. It also runs the same record
+without noise, so the noise alone follows from the two. The figures of the
+sign-off run are listed below (model, buffer core and DAC extracted, noise an
+estimate).
+
+| Corner | sndr_db | hd2_db | hd3_db | noise alone | noise density in band | without noise |
+|---|---|---|---|---|---|---|
+| tt | 65.8 | -80.9 | -76.6 | 66.0 dB | 325 nV/rtHz | 92.3 dB |
+| ss_cold | 65.6 | -78.8 | -75.8 | 65.8 dB | 332 nV/rtHz | 91.6 dB |
+| ff_hot | 66.2 | -80.3 | -76.7 | 66.3 dB | 319 nV/rtHz | 93.9 dB |
+| sf_cold | 66.2 | -82.0 | -77.1 | 66.2 dB | 317 nV/rtHz | 91.9 dB |
+| fs_hot | 65.6 | -73.5 | -76.2 | 66.6 dB | 327 nV/rtHz | 92.5 dB |
+
+HD2 and HD3 of a noisy record are the whole power in their bins, so where
+they lie near the noise floor they read that floor. The noise density is the
+share outside the reference of I1, averaged over the band.
+
+The SNDR misses the 78 dB row by about 12 dB at every corner. The noise
+budget left out the buffer's folded diodes MF and output mirrors MO, which
+carry the signal at gm/I near 20 /V, and the flicker noise of the reference
+of I1 (the note on modulator noise, design review finding 26). Three
+attempts on the schematics reached 70.1 dB at tt. The buffer's white floor
+alone limits the SNR to 75 dB, so the row needs a change of the buffer's
+architecture. Without the noise the loop reads 91.6 to 93.9 dB, so the loop
+filter, the leaks and the distortion of the model are not the limit.
+
+The agree bench runs the modulator deck at +50 mV (its -50 mV run left out)
+and the model fitted at the same corner, and counts cycles 32 to 287 in both.
+density_error is the absolute difference of the two densities.
+
+| Corner | transistors | model | density_error |
+|---|---|---|---|
+| tt | 0.7500 | 0.7500 | 0 |
+| ss_cold | 0.7578 | 0.7461 | 0.0117 |
+| ff_hot | 0.7500 | 0.7500 | 0 |
+| sf_cold | 0.7500 | 0.7539 | 0.0039 |
+| fs_hot | 0.7500 | 0.7500 | 0 |
+
+One count of 256 is 0.0039, so the model and the transistors differ by at
+most three counts.
+
+## 5. Calibration
+
+After rst_n rises, calctl asserts cal, which shorts the input through Sgp and
+Sgn. For each trim bit from the MSB down it sets the bit on top of those
+kept, waits 64 cycles and counts the next 4096 bits with the triangular weight
+w(n) = min(n + 1, 4096 - n). The bit is kept when the weighted count is at or
+below half its range (2048 x 2049). The search ends at a code c whose
+neighbour c + 1 reads high, and the counts of both are already held from the
+search, except when every bit was rejected, when code 0 is counted once more.
+The code whose count lies nearer the middle is kept, and code 63 is kept as it
+is. cal then falls and done rises. calctl holds 106 flip-flops.
+
+The calibrate bench runs the same search on the model, continuously through
+all steps and with the input noise, for the offsets of
+tests/cases/calibrate_offsets.txt (the whole span with both ends, zero,
++-15.3 and +-15.9 mV and code boundaries). Each offset is the whole untrimmed
+offset, the circuit's own included, so a mismatch sample sweeps the same
+span. residual_mv is the largest absolute offset left. The trim DAC's LSB and
+DNL come from the trim_steps run of the same corner. The figures of the
+sign-off run are listed below.
+
+| Corner or run | residual_mv | trim LSB | worst DNL |
+|---|---|---|---|
+| tt | 0.263 | 0.528 mV | -0.003 LSB |
+| ss_cold | 0.266 | 0.530 mV | -0.004 LSB |
+| ff_hot | 0.262 | 0.524 mV | -0.003 LSB |
+| sf_cold | 0.266 | 0.534 mV | -0.004 LSB |
+| fs_hot | 0.259 | 0.519 mV | -0.003 LSB |
+| tt, 30 mismatch samples | 0.236 to 0.297 | 0.505 to 0.562 mV | -0.130 to +0.115 LSB |
+
+The residual of about 0.26 mV at the corners is half the LSB at an offset
+that lies on a code boundary. The circuit's own offset in the mismatch
+samples was -7.9 to +10.1 mV, and every sample still swept the whole span.
+
+The Icarus testbench of calctl (benches/logic/calctl_tb.sv) runs the RTL
+against a behavioural modulator whose density follows the offset and the
+code, with the untrimmed gain at both ends of its window (0.88 and 1.12 of
+nominal), for the same offsets: 34 cases, each ending on the nearest code or
+on either of two codes equally near. A reset test drives every input unknown
+until reset and checks every output at every clock edge after it. The stock
+OpenROAD flow hardens calctl on sky130hd by one script (scripts/logic_flow.py,
+flow/calctl/) with CORNERS = slow fast, the kit's ss 1.60 V -40 C and ff
+1.95 V -40 C Liberty (the nearest that the kit has to the supply range), a 5 %
+derate and the 1 MHz clock. The flow's figures are listed below.
+
+| Figure | slow | fast | Row |
+|---|---|---|---|
+| setup slack | 471.8 ns | 477.9 ns | logic_setup_slack, worst 471.8 ns |
+| hold slack | 0.825 ns | 0.186 ns | logic_hold_slack, worst 0.186 ns |
+| routing violations | 0 | | logic_route |
+
+The routed block holds 1,008 cells (106 flip-flops and 225 tap cells), 766
+after synthesis (7,258 um2). The flow took 170 s on two cores in the sign-off
+run, beside the other benches.
+
+## 6. Main curves
+
+Each curve below is written by scripts/plots.py from the files of the run
+that it names.
+
+The output spectrum at -6 dBFS at tt and at the corner of lowest SNDR is
+shown below (model, `make model`, noise an estimate from .noise).
+
+![output spectrum](doc/spectrum.png)
+
+SNDR against the input amplitude at the same two corners is shown below
+(model, `make model`, noise an estimate).
+
+![SNDR against amplitude](doc/sndr_amplitude.png)
+
+The ones density against a DC input at tt, from nine transistor transients
+of `make sweep` (buffer core and DAC extracted) beside the model fitted at the
+same corner, is shown below.
+
+![ones density against DC input](doc/density_dc.png)
+
+R_ind over the corners and the current CMRR over the 30 mismatch samples at
+tt, from the sign-off run of the results table (extracted core), are shown
+below.
+
+![R_ind and CMRR](doc/rind_cmrr.png)
+
+## 7. Corner crossings
 
 The sign-off corners pair slow transistors with high passives and fast with
 low, and run the skewed corners once each. `make crossings` runs each block's
@@ -204,7 +386,7 @@ are listed below.
 HD2 misses at every crossing, as at the three 1.62 V sign-off corners other
 than tt and ff_hot, and stands in signoff/pending with the hd2 row.
 
-## 5. Mismatch at the extreme corners
+## 8. Mismatch at the extreme corners
 
 `make mismatch` runs the CMRR and offset benches over the same 30 fixed-seed
 samples at tt, ss_cold and ff_hot. The ranges of that run are listed below.
@@ -219,7 +401,7 @@ samples at tt, ss_cold and ff_hot. The ranges of that run are listed below.
 Every sample meets the cmrr limit of 45 dB and lies within the +-16 mV trim
 span at all three corners.
 
-## 6. Biasing requirement
+## 9. Biasing requirement
 
 IBIAS must be a bandgap voltage over a res_high_po resistor, as a
 power-management chip supplies it, so that I1 tracks the input resistors over
@@ -247,7 +429,7 @@ where the input resistors are low, as the plan predicted (0.569), and falls to
 0.465 at ss_cold, where they are high. With the bandgap over poly it stays
 within 0.008 of 0.5 at both.
 
-## 7. Drawn blocks
+## 10. Drawn blocks
 
 The buffer core and the feedback DAC are drawn by one short klayout.db script
 each (layout/cbuf_core.py, layout/fbdac.py, with the device helpers in
@@ -274,17 +456,27 @@ density from the one-piece device in the schematic (model width bins). A
 plan's 2 % mirror budget covers about 1.6 sigma of the DAC. The row is judged
 without mismatch.
 
-## 8. Verification
+## 11. Verification
 
 Every figure is computed by a tested script from what a deck writes into its
 run folder: scripts/measure.py for the modulator, offset and buffer benches,
 scripts/measure_loop.py for the leak and overload benches,
 scripts/measure_fbdac.py and scripts/measure_core.py for the drawn blocks'
-rows. The tests under tests/ give each measurement a signal with a known
-answer, both signs or orders wherever it picks a worst, and a missing or
-garbled input that must fail. They also check that the trim array matches its
-generator and that the loop benches join the buffer's two leaves as
-cells/cbuf.spice does, except at the probed port.
+rows, model/ for the sndr, calibrate and agree benches, and
+scripts/logic_bench.py and scripts/logic_flow.py for the logic rows. The tests
+under tests/ give each measurement a signal with a known answer, both signs or
+orders wherever it picks a worst, and a missing or garbled input that must
+fail. They also check that the trim array matches its generator and that the
+loop benches join the buffer's two leaves as cells/cbuf.spice does, except at
+the probed port.
+
+The model's tests measure a synthetic sine with known noise, HD2 and HD3
+(each within 0.5 dB), run an ideal loop at DC inputs of known density, and
+fail on a DAC of the wrong sign, a DAC switched at the rising edge or a full
+period late, and a decision taken on v1. density_error and residual_mv are
+tested with errors of each sign in both orders, and a missing key, a garbled
+value or a falling table in a parameter file fails. The noise split is tested
+on a raw file of known shares, and the DAC noise against the signal amplitude.
 
 The loop benches break each loop at a leaf port with a Tian probe:
 cbuf_cmfb in the line from the CMFB amplifier to the trim gates, cbuf_icm in
@@ -299,42 +491,54 @@ The planted faults below are applied to a copy of the project by
 |---|---|---|
 | tests/faults/cbuf_uncrossed_gates.patch | the gates of MN taken from their own fold nodes | rind row (R_ind about 5.1 kOhm) |
 | tests/faults/fbdac_swapped_steering.patch | d and db swapped on the second steering pair of the drawn DAC | LVS of signoff/fbdac.toml |
+| tests/faults/trimdac_missing_unit.patch | the second unit of trim bit 1 left out of the array | offset_trimmed row of the model (0.53 mV at tt) |
+| tests/faults/calctl_farther_neighbour.patch | the final comparison keeps the neighbour farther from the middle | logic_bench row (22 failures) |
 
-## 9. Use
+## 12. Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which runs every bench at every corner and judges the figures),
-ngspice 45, the SKY130A process kit under `$PDK_ROOT`, and Python 3 with
-numpy, pytest and klayout. Only a `signoff run` whose last line reads SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending. The make targets are listed below.
+ngspice 45, the SKY130A process kit under `$PDK_ROOT`, Icarus Verilog, Yosys,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and Python 3 with
+numpy, pytest and klayout (matplotlib for the curves). Only a `signoff run`
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending. The make targets are listed
+below. Targets that judge rows exit non-zero when a row is missed, after
+writing their records.
 
 | Command | What it does |
 |---|---|
 | `make sim-typ` | runs the whole modulator at typical with +50 mV and -50 mV on inp and prints the ones densities over 256 cycles |
+| `make model` | fits the model at every corner, runs the sndr bench and writes sndr.txt |
+| `make calibrate` | runs the start-up search on the model at every corner and prints the code and residual for each offset |
+| `make logic` | runs the calctl testbenches in Icarus and the OpenROAD flow |
 | `make corners` | runs every bench at every corner |
 | `make mismatch` | runs the CMRR and offset benches over 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot |
+| `make sweep` | runs the modulator at nine DC inputs at tt (signoff/records/density_sweep.toml) |
 | `make gds` | writes build/gds/ from the layout scripts |
 | `make layout` | builds the GDS, then signs off each drawn block in its own configuration |
 | `make crossings` | runs each block's shortest bench at the corner crossings (signoff/records/crossings.toml) |
 | `make records` | runs the modulator with a fixed 10 uA bias at ss_cold and ff_hot (signoff/records/fixed_bias.toml) |
 | `make test` | the checks of continuous integration: the project's own tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`make calibrate` and `make model` are not built yet.
+In use, hold rst_n low until the supply and IBIAS are up, then release it
+with the clock running. Discard the bit stream until done rises. The trim
+holds until the next reset.
 
-## 10. Parts not built yet
+## 13. Open items
 
-The parts below are specified but not built. Each stands in signoff/pending,
-and each carries a rule that its checks must keep.
+The rows below are missed and stand in signoff/pending with their best
+figures. No release is cut while they do.
 
-| Part | Rule its checks must keep |
-|---|---|
-| agree bench | density_error is the absolute difference between the model's and the transistors' ones density at +50 mV over 256 cycles, so that an error of either sign counts. |
-| calibrate bench | residual_mv is the largest absolute residual over the whole trim span, including +-15.3 and +-15.9 mV, so that a large negative residual is never hidden behind a small positive one. |
-| sndr bench | The noise is an estimate from .noise at the same corner and is labelled as one. |
-| calctl | Synthesisable SystemVerilog with a self-checking bench around the model, an Icarus reset test that fails on any unknown output, and the stock OpenROAD flow. |
+| Row | Best figure | Limit | Reason |
+|---|---|---|---|
+| sndr | 65.6 to 66.2 dB (model, noise an estimate) | 78 dB | buffer and reference noise, design review finding 26 |
+| hd2 (review) | -75.8 dBc at fs_hot | -90 dBc | headroom of the buffer's PMOS stacks at 1.62 V |
+| leak1 (review) | 3.29 MOhm at fs_hot | 10 MOhm | headroom of the output branch at fs, 1.62 V and 85 C |
+| corner crossings, hd2 | -83.1 dBc at fs_cold | -90 dBc | as hd2 |
+| modulator transient time | 715 s of one thread | 4 minutes | the 20 ns step and reltol of 1e-4 that keep the comparator's decisions true |
 
-## 11. Files
+## 14. Files
 
 The files of the project are laid out as below.
 
@@ -342,10 +546,14 @@ The files of the project are laid out as below.
 |---|---|
 | cells/ | one SPICE subcircuit a block, the buffer's two leaves and the level above them, and the top level |
 | layout/ | the drawing scripts of the drawn blocks, their device helpers and the picture script |
-| benches/ | ngspice decks, one a bench |
-| scripts/ | the measurements that turn what a deck writes into figures |
+| rtl/ | the calibration controller calctl |
+| flow/calctl/ | the OpenROAD flow settings and constraints of calctl |
+| benches/ | ngspice decks, one a bench, and benches/logic/ for the Icarus testbenches |
+| model/ | the loop model, its parameter runs, the SNDR measurement, the trim search and the model benches |
+| scripts/ | the measurements that turn what a deck writes into figures, the logic bench and flow scripts, and the curves |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| signoff/records/ | configurations of recorded runs that are not sign-off (crossings, fixed bias) |
+| signoff/records/ | configurations of recorded runs that are not sign-off (crossings, fixed bias, density sweep) |
+| sndr.txt | SNDR of the model at every corner, written by `make model` |
 | doc/design_review.rst | the review findings and the bench or row that covers each |
 | doc/notes/ | one short note for each design failure met, with its cause and fix |
-| tests/ | tests of the measurements and of generated netlists, and the planted faults |
+| tests/ | tests of the measurements, the model and generated netlists, test inputs in tests/cases/, and the planted faults |

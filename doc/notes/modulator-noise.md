@@ -1,6 +1,6 @@
 # modulator noise: SNDR 66 dB against 78 dB
 
-The sndr bench fits the model to each corner's block runs and adds the front end's noise from ngspice .noise. It gave an SNDR of 65.6 to 66.4 dB at -6 dBFS over the five corners (make model, buffer core and DAC extracted), against 78 dB. Without the noise the same records read 91.8 to 92.5 dB, so the loop, its leaks and its distortion are not the limit. The input-referred noise averaged over the band is 317 to 332 nV/rtHz, six times the 52 nV/rtHz of the noise budget (tsushuntmod architecture, section 4).
+The sndr bench fits the model to each corner's block runs and adds the front end's noise from ngspice .noise. It gave an SNDR of 65.6 to 66.2 dB at -6 dBFS over the five corners (sign-off run, buffer core and DAC extracted), against 78 dB. Without the noise the same records read 91.6 to 93.9 dB, so the loop, its leaks and its distortion are not the limit. The input-referred noise averaged over the band is 317 to 332 nV/rtHz, six times the 52 nV/rtHz of the noise budget (tsushuntmod architecture, section 4).
 
 ## Cause
 
