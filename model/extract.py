@@ -21,7 +21,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from measure import MeasureError, read_finite, read_rows, read_values          # noqa: E402
+from measure import MeasureError, read_finite, read_values          # noqa: E402
 from measure_loop import differential_resistance                    # noqa: E402
 
 CLOCK_HZ        = 1e6
@@ -193,7 +193,7 @@ def leak_and_capacitance(env):
     R is the mean conductance of the two bits, C the mean capacitance. The
     leak bench runs at mid swing alone here; its row covers the swing ends."""
     folder = run_deck("benches/leak.sp", env, "leak",
-                      edits=[("let k = 1\n  while k <= 3", "let k = 2\n  while k <= 2")] * 1)
+                      edits=[("let k = 1\n  while k <= 3", "let k = 2\n  while k <= 2")])
     figures = {}
     for integrator in (1, 2):
         conductances, capacitances = [], []

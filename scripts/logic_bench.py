@@ -6,7 +6,6 @@
 in Icarus, and prints their figures as ``name = value`` lines. Logs stay in
 the run folder ($SIGNOFF_DIR, or a new temporary folder)."""
 
-import math
 import os
 import re
 import shutil
@@ -24,6 +23,10 @@ SEARCH = "calctl_tb"
 RESET  = "calctl_reset_tb"
 
 
+sys.path.insert(0, ROOT)
+from model import search                                            # noqa: E402
+
+
 class BenchError(Exception):
     pass
 
@@ -33,25 +36,11 @@ class BenchError(Exception):
 # ---------------------------------------------------------------------------
 
 def read_offsets(path):
-    """Offsets in mV, one a line, with # comments."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: missing")
-    offsets = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            try:
-                value = float(text)
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number") from None
-            if not math.isfinite(value):
-                raise BenchError(f"{path}:{number}: not finite")
-            offsets.append(value)
-    if not offsets:
-        raise BenchError(f"{path}: no offsets")
-    return offsets
+    """Offsets in mV, from the file that the model's calibrate bench reads."""
+    try:
+        return [round(value * 1e3, 9) for value in search.read_offsets(path)]
+    except search.SearchError as error:
+        raise BenchError(str(error)) from None
 
 
 def write_offsets(offsets, path):

@@ -38,21 +38,32 @@ DPI     = 110
 
 
 def corner_params(run):
+    """Each corner's fitted parameters and the SNDR that its sndr run printed
+    into the run folder's command.log."""
     found = {}
     for path in glob.glob(os.path.join(run, "**", "params.json"), recursive=True):
-        corner = os.path.basename(os.path.dirname(path))
-        if corner in CORNERS:
-            found[corner] = load(path)
+        folder = os.path.dirname(path)
+        corner = os.path.basename(folder)
+        if corner not in CORNERS:
+            continue
+        log = os.path.join(folder, "command.log")
+        if not os.path.isfile(log):
+            sys.exit(f"plots: {log} missing")
+        with open(log) as handle:
+            printed = [line.split("=")[1] for line in handle if line.startswith("sndr_db =")]
+        try:
+            sndr = float(printed[-1])
+        except (ValueError, IndexError):
+            sys.exit(f"plots: {log} holds no sndr_db")
+        found[corner] = (load(path), sndr)
     if "tt" not in found:
         sys.exit(f"plots: no tt parameters under {run}")
     return found
 
 
-def worst_corner(params):
-    """The corner of lowest SNDR, from the sign-off record's own figures."""
-    figures = {corner: bench.sndr_figures(value)[0]["sndr_db"]
-               for corner, value in params.items()}
-    return min(figures, key=figures.get), figures
+def worst_corner(found):
+    """The corner of lowest SNDR in the run's own records."""
+    return min(found, key=lambda corner: found[corner][1])
 
 
 def save(figure, path):
@@ -66,11 +77,11 @@ def save(figure, path):
 # ---------------------------------------------------------------------------
 
 def plot_spectrum(run, path):
-    params = corner_params(run)
-    worst, figures = worst_corner(params)
+    found = corner_params(run)
+    worst = worst_corner(found)
     figure, axis = plt.subplots(figsize=FIGURE)
     for corner in dict.fromkeys(["tt", worst]):
-        fitted = params[corner]
+        fitted, sndr = found[corner]
         frequency = spectrum.coherent_frequency(bench.SIGNAL_HZ, bench.RECORD_CYCLES,
                                                 fitted.clock_hz)
         drive = loop.sine(bench.AMPLITUDE, frequency, bench.RECORD_CYCLES, fitted.clock_hz)
@@ -80,8 +91,8 @@ def plot_spectrum(run, path):
         values = np.abs(np.fft.rfft((2 * bits - 1) * window)) / (np.sum(window) / 2)
         bins = np.fft.rfftfreq(len(bits), 1 / fitted.clock_hz)
         axis.semilogx(bins[1:], 20 * np.log10(values[1:] + 1e-12), linewidth=0.6,
-                      label=f"{corner}, SNDR {figures[corner]:.1f} dB")
-    axis.axvline(loop.signal_band(params["tt"]), color="grey", linestyle="--", linewidth=0.8)
+                      label=f"{corner}, SNDR {sndr:.1f} dB")
+    axis.axvline(loop.signal_band(found["tt"][0]), color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS")
     axis.set_ylim(-160, 5)
@@ -91,12 +102,12 @@ def plot_spectrum(run, path):
 
 
 def plot_amplitude(run, path):
-    params = corner_params(run)
-    worst, _ = worst_corner(params)
+    found = corner_params(run)
+    worst = worst_corner(found)
     levels = np.array([-70, -60, -50, -40, -30, -20, -14, -10, -8, -6.0])
     figure, axis = plt.subplots(figsize=FIGURE)
     for corner in dict.fromkeys(["tt", worst]):
-        fitted = params[corner]
+        fitted = found[corner][0]
         frequency = spectrum.coherent_frequency(bench.SIGNAL_HZ, bench.RECORD_CYCLES,
                                                 fitted.clock_hz)
         results = []
@@ -139,7 +150,7 @@ def plot_density(sweep, run, path):
     points.sort()
     inputs = np.array([point[0] for point in points])
     measured = np.array([point[1] for point in points])
-    fitted = corner_params(run)["tt"]
+    fitted = corner_params(run)["tt"][0]
     modelled = [loop.density(fitted, value) for value in inputs]
 
     figure, axis = plt.subplots(figsize=FIGURE)

@@ -12,7 +12,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import bench, extract, params, search  # noqa: E402
+from model import bench, extract, params  # noqa: E402
 from model.extract import ExtractError  # noqa: E402
 
 IDEAL = os.path.join(ROOT, "tests", "cases", "model_ideal.json")
@@ -53,6 +53,71 @@ def test_threshold_refuses_a_bad_ramp(decisions):
 def test_threshold_refuses_a_falling_ramp():
     with pytest.raises(ExtractError):
         extract.decision_threshold(np.linspace(1, -1, 6), [0, 0, 0, 1, 1, 1])
+
+
+# ---------------------------------------------------------------------------
+# Block runs and the top level's wiring
+# ---------------------------------------------------------------------------
+
+def write_wrdata(path, x, columns):
+    with open(path, "w") as handle:
+        for index, value in enumerate(x):
+            handle.write(" ".join(f"{value:.9e} {column[index]:.9e}" for column in columns) + "\n")
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(extract, "run_deck", lambda deck, env, name, edits=(): str(tmp_path))
+    return tmp_path
+
+
+def test_input_current_follows_the_wiring(folder):
+    """The buffer's outp drives v1n, so the current into v1p is i(Vmeasn)."""
+    vin = np.linspace(-0.06, 0.06, 5)
+    write_wrdata(folder / "cbuf_lin.txt", vin, [-vin / 40e3, vin / 40e3])
+    table = extract.input_conversion({})
+    assert table["i_a"] == pytest.approx((vin / 40e3).tolist())
+
+
+def test_dac_currents_follow_the_wiring(folder):
+    """o1p drives v1n, and a one (d high) pulls both pairs down."""
+    lines = {"o1p_high_a": 2.4e-6, "o1n_high_a": -2.4e-6, "o2p_high_a": 2.5e-6,
+             "o2n_high_a": -2.5e-6, "o1p_low_a": -2.4e-6, "o1n_low_a": 2.4e-6,
+             "o2p_low_a": -2.5e-6, "o2n_low_a": 2.5e-6}
+    (folder / "model_dac.txt").write_text("".join(f"{k} {v}\n" for k, v in lines.items()))
+    dac1, dac2 = extract.dac_currents({})
+    assert dac1 == pytest.approx([2.4e-6, -2.4e-6])
+    assert dac2 == pytest.approx([2.5e-6, -2.5e-6])
+
+
+def test_gm_stage_and_its_common_mode(folder):
+    v1 = np.linspace(-0.5, 0.5, 11)
+    write_wrdata(folder / "gmint_lin.txt", v1, [13.3e-6 * v1, -13.3e-6 * v1, 0.6 + 0.01 * v1])
+    table, common = extract.gm_stage({})
+    assert table["i_a"] == pytest.approx((13.3e-6 * v1).tolist())
+    assert common == pytest.approx(0.6)
+
+
+def test_leak_resistance_and_capacitance_known_answer(folder):
+    """Y = 1/R + j w C at each frequency, the two bits' conductances averaged."""
+    frequency = np.array([0.1, 1.0, 10.0])
+    for integrator, (resistance, capacitance) in ((1, (20e6, 40e-12)), (2, (8e6, 30e-12))):
+        for bit, scale in ((1, 1.0), (0, 3.0)):
+            admittance = scale / resistance + 2j * np.pi * frequency * capacitance
+            voltage = 1e-3 * np.ones(3)
+            current = admittance * voltage
+            write_wrdata(folder / f"leak{integrator}_d{bit}_mid.txt", frequency,
+                         [voltage, np.zeros(3), current.real, current.imag])
+    figures = extract.leak_and_capacitance({})
+    assert figures["r1_ohm"] == pytest.approx(20e6 / 2, rel=1e-6)
+    assert figures["c1_f"] == pytest.approx(40e-12, rel=1e-6)
+    assert figures["r2_ohm"] == pytest.approx(8e6 / 2, rel=1e-6)
+    assert figures["c2_f"] == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_block_run_missing_file_fails(folder):
+    with pytest.raises(extract.MeasureError):
+        extract.input_conversion({})
 
 
 # ---------------------------------------------------------------------------

@@ -34,26 +34,26 @@ def run_script(root, folder, path=None):
 # ---------------------------------------------------------------------------
 
 def test_search_without_failures():
-    assert logic_bench.search_failures(case("logic_search_pass.log"), 34) == 0
+    assert logic_bench.search_failures(case("logic_search_pass.txt"), 34) == 0
 
 
 def test_search_counts_failures():
-    assert logic_bench.search_failures(case("logic_search_misses.log"), 34) == 22
+    assert logic_bench.search_failures(case("logic_search_misses.txt"), 34) == 22
 
 
 def test_search_needs_every_case():
     with pytest.raises(BenchError):
-        logic_bench.search_failures(case("logic_search_pass.log"), 36)
+        logic_bench.search_failures(case("logic_search_pass.txt"), 36)
 
 
 def test_search_cut_short():
     with pytest.raises(BenchError):
-        logic_bench.search_failures(case("logic_search_cut.log"), 34)
+        logic_bench.search_failures(case("logic_search_cut.txt"), 34)
 
 
 def test_search_garbled_line():
     with pytest.raises(BenchError):
-        logic_bench.search_failures(case("logic_search_garbled.log"), 34)
+        logic_bench.search_failures(case("logic_search_garbled.txt"), 34)
 
 
 def test_search_two_result_lines(tmp_path):
@@ -73,11 +73,11 @@ def test_search_missing_log(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_reset_without_unknowns():
-    assert logic_bench.reset_unknowns(case("logic_reset_pass.log")) == 0
+    assert logic_bench.reset_unknowns(case("logic_reset_pass.txt")) == 0
 
 
 def test_reset_counts_unknowns():
-    assert logic_bench.reset_unknowns(case("logic_reset_unknown.log")) == 42
+    assert logic_bench.reset_unknowns(case("logic_reset_unknown.txt")) == 42
 
 
 def test_reset_without_edges(tmp_path):

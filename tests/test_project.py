@@ -110,6 +110,16 @@ def test_modulator_missing_run(tmp_path):
         measure.modulator_figures(str(tmp_path))
 
 
+def test_modulator_dc_density(tmp_path):
+    write_run(tmp_path / "modulator_dc.txt", [1, 1, 1, 0] * 72)
+    assert measure.modulator_dc_figures(str(tmp_path))["density"] == 0.75
+
+
+def test_modulator_dc_missing_run(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.modulator_dc_figures(str(tmp_path))
+
+
 def test_wrdata_garbled():
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"), ["bit", "supply"])
