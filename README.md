@@ -81,8 +81,8 @@ drives trim and cal. Its ports are listed below.
 
 Every figure in the table below comes from one `.ci/run` in a clean clone
 with an empty HOME, which ran `signoff run` on signoff/tsushuntmod.toml,
-signoff/cbuf_core.toml and signoff/fbdac.toml on revision d948194 (the later
-commits change only documents, curves and the wording of pending reasons).
+signoff/cbuf_core.toml and signoff/fbdac.toml on revision 5f17d6e (the later
+commits change only documents and the wording of pending reasons).
 The model rows fit the model at each corner from block runs of the same
 netlists, and the logic rows come from Icarus and the routed block. The buffer
 core and the feedback DAC are simulated extracted from the GDS that the same
@@ -180,14 +180,15 @@ the same run are listed below.
 | sf_cold | 0.750 | 0.250 | 0.500 | 342 | 0.214 | 0.232 |
 | fs_hot | 0.750 | 0.250 | 0.500 | 337 | 0.211 | 0.206 |
 
-The whole `.ci/run` took 60.7 minutes on eight cores, twice the 30 minutes
-that the plan aims at: 44 minutes for the rows of signoff/tsushuntmod.toml
-and 16.5 minutes for its three planted faults. Fifteen 288-cycle modulator
+The whole `.ci/run` took 52.8 minutes on eight cores, against the 30 minutes
+that the plan aims at: 48 minutes for the rows of signoff/tsushuntmod.toml
+and 3.9 minutes for its three planted faults. Fifteen 288-cycle modulator
 transients (two a corner in the modulator bench, one in the agree bench) took
-11 to 14 minutes each with every core busy (from the times of the run's
-files). One such transient took 715 s of one thread at tt (ngspice's rusage,
-in a separate `signoff sim` run with other simulations beside it, on the
-revision before the output common-mode loop was degenerated), three times the
+7 to 26 minutes each, the longest while every core was busy (from the times
+of the run's files). One such transient took 715 s of one thread at tt
+(ngspice's rusage, in a separate `signoff sim` run with other simulations
+beside it, on the revision before the output common-mode loop was
+degenerated), three times the
 4 minutes of the plan's budget. That budget stands in signoff/pending. Every
 block bench took 30 s or less at one corner, the 90-cycle overload transient
 about 5 minutes, and each calibrate run, with its 64-code trim sweep, about 2
@@ -322,7 +323,7 @@ derate and the 1 MHz clock. The flow's figures are listed below.
 | routing violations | 0 | | logic_route |
 
 The routed block holds 1,008 cells (106 flip-flops and 225 tap cells), 766
-after synthesis (7,258 um2). The flow took 170 s on two cores in the sign-off
+after synthesis (7,258 um2). The flow took 122 s on two cores in the sign-off
 run, beside the other benches.
 
 ## 6. Main curves
