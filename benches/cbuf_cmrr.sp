@@ -33,7 +33,7 @@ Vamn   pinn inn 0
 * ---------------------------------------------------------------------------
 * Buffer and integrator load
 * ---------------------------------------------------------------------------
-Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+Xdut   vdd 0 inp inn outp outn ib_cbuf vdd 0 cbuf
 Vmeasp outp loadp 0
 Vmeasn outn loadn 0
 XC1a   loadp loadn sky130_fd_pr__cap_mim_m3_1 w=100 l=100

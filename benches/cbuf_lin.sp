@@ -29,7 +29,7 @@ XRinn  0     inn 0 sky130_fd_pr__res_high_po w=1 l=61.3
 * ---------------------------------------------------------------------------
 * Buffer and integrator load
 * ---------------------------------------------------------------------------
-Xdut   vdd 0 inp inn bufp bufn ib_cbuf cbuf
+Xdut   vdd 0 inp inn bufp bufn ib_cbuf vdd 0 cbuf
 Vmeasp bufp outp 0
 Vmeasn bufn outn 0
 XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100

@@ -32,7 +32,7 @@ Vamn   pinn inn 0
 * ---------------------------------------------------------------------------
 * Buffer and integrator load
 * ---------------------------------------------------------------------------
-Xdut   vdd 0 inp inn outp outn ib_cbuf cbuf
+Xdut   vdd 0 inp inn outp outn ib_cbuf vdd 0 cbuf
 XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 

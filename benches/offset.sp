@@ -28,7 +28,7 @@ Vcal   cal   0      dc 0
 
 Xin    inp inn cal in_p in_n vdd 0 tsushuntmod_input
 Xtrim  vdd 0 ib_trim t0 t1 t2 t3 t4 t5 in_p in_n trimdac
-Xcbuf  vdd 0 in_p in_n v1n v1p ib_cbuf cbuf
+Xcbuf  vdd 0 in_p in_n v1n v1p ib_cbuf vdd 0 cbuf
 Xgm    vdd 0 v1p v1n v2p v2n ib_gm gmint
 Xdac   vdd 0 ib_dac d db v1n v1p v2n v2p fbdac
 XC1a   v1p v1n sky130_fd_pr__cap_mim_m3_1 w=100 l=100

@@ -41,7 +41,7 @@ Xtrim  vdd   0      ib_trim t0 t1 t2 t3 t4 t5 inp inn trimdac
 * Buffer and integrator load, as in cbuf_lin
 * ---------------------------------------------------------------------------
 
-Xdut   vdd   0      inp inn bufp bufn ib_cbuf cbuf
+Xdut   vdd   0      inp inn bufp bufn ib_cbuf vdd 0 cbuf
 Vmeasp bufp  outp   0
 Vmeasn bufn  outn   0
 XC1a   outp  outn   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
