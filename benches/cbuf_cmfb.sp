@@ -30,8 +30,8 @@ XRinn  0 inn 0 sky130_fd_pr__res_high_po w=1 l=61.3
 * ---------------------------------------------------------------------------
 * the buffer's two leaves, joined as cells/cbuf.spice joins them but for the
 * CMFB line, which runs through the probe below
-Xcore  vdd 0 inp inn outp outn fold1 fold2 fold2 fold1 common ib_cbuf vcp vcn gates cbuf_core
-Xbias  vdd 0 ib_cbuf vcp vcn common common cmfb outp outn cbuf_bias
+Xcore  vdd 0 ap an op on xp xn xn xp vc vd vcp ib_cbuf gates cbuf_core
+Xbias  vdd 0 ib_cbuf inp inn ap an op on outp outn vc vd vcp cmfb vdd 0 cbuf_bias
 XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -55,8 +55,9 @@ Gservn 0 outn hold 0 1e-4
 * ---------------------------------------------------------------------------
 * Loop break
 * ---------------------------------------------------------------------------
-* The probe sits in the line from the CMFB amplifier and its diode XMD (node
-* cmfb) to the gates of the trim sources XMR1 and XMR2 (node gates).
+* The probe sits in the line from the CMFB amplifier and its diodes XMD (node
+* cmfb) to the gates of the trim sources XMR1 and XMR2 (node gates). The
+* input common-mode loop stays closed through its own copy of the trims.
 Vtian  cmfb gates dc 0 ac 0
 Itian  0 cmfb dc 0 ac 0
 

@@ -1,6 +1,6 @@
-* cbuf_icm   input common-mode loop phase margin
+* cbuf_icm   phase margin of the input common-mode loop
 * ---------------------------------------------------------------------------
-* cbuf_icm.sp   input common-mode loop gain, Tian probe
+* cbuf_icm.sp   output CMFB loop gain, Tian probe
 * ---------------------------------------------------------------------------
 .include cells/bias.spice
 .include cells/cbuf_core.spice
@@ -29,9 +29,9 @@ XRinn  0 inn 0 sky130_fd_pr__res_high_po w=1 l=61.3
 * Buffer and integrator load
 * ---------------------------------------------------------------------------
 * the buffer's two leaves, joined as cells/cbuf.spice joins them but for the
-* gate lines of MN1 and MN2, which run through the probes below
-Xcore  vdd 0 inp inn outp outn fold1 fold2 gate1 gate2 common ib_cbuf vcp vcn cmfb cbuf_core
-Xbias  vdd 0 ib_cbuf vcp vcn common common cmfb outp outn cbuf_bias
+* CMFB line, which runs through the probe below
+Xcore  vdd 0 ap an op on xp xn xn xp gates vd vcp ib_cbuf cmfb cbuf_core
+Xbias  vdd 0 ib_cbuf inp inn ap an op on outp outn vc vd vcp cmfb vdd 0 cbuf_bias
 XC1a   outp outn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC1b   outn outp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -55,28 +55,23 @@ Gservn 0 outn hold 0 1e-4
 * ---------------------------------------------------------------------------
 * Loop break
 * ---------------------------------------------------------------------------
-* The input common-mode loop closes through the gates of MN1 and MN2, which are
-* crossed to the fold nodes. Both gate lines are broken by matched probes
-* driven in common mode, so the differential positive-feedback path stays out.
-Vtian  fold2 gate1 dc 0 ac 0
-Itian  0 fold2 dc 0 ac 0
-Vtian2 fold1 gate2 dc 0 ac 0
-Itian2 0 fold1 dc 0 ac 0
+* The probe sits in the line from the loop's node vc to the gates of MC1 and
+* MC2 (node gates). The output CMFB stays closed, and the copy of MC that
+* sets the second cascode gate stays on vc.
+Vtian  vc gates dc 0 ac 0
+Itian  0 vc dc 0 ac 0
 
 .control
 set num_threads=1
-save v(fold2) i(Vtian)
+save v(vc) i(Vtian)
 
 * Tian probe, voltage then current injection, combined by scripts/measure.py
 alter @Vtian[acmag] = 1
-alter @Vtian2[acmag] = 1
-ac dec 20 1k 10g
-wrdata cbuf_icm_vinj.txt v(fold2) i(Vtian)
+ac dec 20 10 10g
+wrdata cbuf_icm_vinj.txt v(vc) i(Vtian)
 alter @Vtian[acmag] = 0
-alter @Vtian2[acmag] = 0
 alter @Itian[acmag] = 1
-alter @Itian2[acmag] = 1
-ac dec 20 1k 10g
-wrdata cbuf_icm_iinj.txt v(fold2) i(Vtian)
+ac dec 20 10 10g
+wrdata cbuf_icm_iinj.txt v(vc) i(Vtian)
 .endc
 .end

@@ -74,11 +74,14 @@ Gs2n   0     xmod.v2n h2 0 10m
 
 * KLU breaks .noise, so the sparse solver runs here. The raw file holds the
 * input-referred density and every device's share of the output density.
+* The sweep runs past the 31st harmonic of the 62.5 kHz chopper for the
+* chopped estimate. It keeps five points a decade from 1 Hz, so the model's
+* points up to 10 kHz stay where they were.
 .control
 set num_threads=1
 set filetype=ascii
 option sparse
-noise v(xmod.v1p, xmod.v1n) vshunt dec 5 1 10k 1
+noise v(xmod.v1p, xmod.v1n) vshunt dec 5 1 2.6meg 1
 setplot noise1
 write noise.raw all
 .endc

@@ -1,40 +1,40 @@
 * ---------------------------------------------------------------------------
-* cbuf_core.spice   matched core of the current buffer
+* cbuf_core.spice   matched cascode core of the current buffer
 * ---------------------------------------------------------------------------
-* The gates of MN1 and MN2 are ports so that the level above can cross them
-* to the fold nodes and a testbench can break that line.
-.subckt cbuf_core vdd vss inp inn outp outn fold1 fold2 gate1 gate2 common ib vcp vcn cmfb
+* R_ind = R_s + 1/gm_n - 1/gm_c, with each MN gate crossed to the other
+* side's MC source by the level above. MN and MC carry one current, and each
+* sits in its own isolated p-well with the body on its source, so their 1/gm
+* terms nearly cancel and R_s sets most of R_ind. ap and an are the chopped
+* pin nodes, op and on the buffer side of the output chopper. Junction
+* areas of the wide devices are those of shared-diffusion fingers.
+.subckt cbuf_core vdd vss ap an op on xp xn gate1 gate2 vc vd vcp ib cmfb
 
-* reference diode
-XMB0   ib      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=16   ad=11.6    as=11.6    pd=80.58   ps=80.58    $ 10 uA plus the tracking current, gm/I about 5
+* series resistors R_s
+XRS1   ap      s1      vss  sky130_fd_pr__res_high_po w=5.73 l=6.7                                                $ about 450 Ohm, keeps R_ind positive while MC's 1/gm exceeds MN's
+XRS2   an      s2      vss  sky130_fd_pr__res_high_po w=5.73 l=6.7
 
-* drain current sources
-XMP1   sp1     ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=129.8 l=16   ad=37.64   as=37.64   pd=260.18  ps=260.18   $ gm/I about 5 for noise, L=16 for the CMRR budget
-XMP2   sp2     ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=129.8 l=16   ad=37.64   as=37.64   pd=260.18  ps=260.18
-XMPC1  fold1   vcp     sp1     vdd  sky130_fd_pr__pfet_01v8_lvt w=96    l=1    ad=27.84   as=27.84   pd=192.58  ps=192.58   $ low Vdsat, holds MP's current against the fold swing
-XMPC2  fold2   vcp     sp2     vdd  sky130_fd_pr__pfet_01v8_lvt w=96    l=1    ad=27.84   as=27.84   pd=192.58  ps=192.58
+* common-gate pair, isolated p-wells
+XMN1a  xp      gate1   s1      s1   sky130_fd_pr__nfet_01v8_lvt w=800   l=0.5  ad=116     as=116     pd=812     ps=812      $ two halves, W/L 3200 for the lowest Vgs, short for a small crossed-node capacitance
+XMN1b  xp      gate1   s1      s1   sky130_fd_pr__nfet_01v8_lvt w=800   l=0.5  ad=116     as=116     pd=812     ps=812   
+XMN2a  xn      gate2   s2      s2   sky130_fd_pr__nfet_01v8_lvt w=800   l=0.5  ad=116     as=116     pd=812     ps=812   
+XMN2b  xn      gate2   s2      s2   sky130_fd_pr__nfet_01v8_lvt w=800   l=0.5  ad=116     as=116     pd=812     ps=812   
 
-* common-gate input pair
-XMN1   fold1   gate1   inp     vss  sky130_fd_pr__nfet_01v8_lvt w=60    l=2    ad=17.4    as=17.4    pd=120.58  ps=120.58   $ weak inversion, gm/I about 20
-XMN2   fold2   gate2   inn     vss  sky130_fd_pr__nfet_01v8_lvt w=60    l=2    ad=17.4    as=17.4    pd=120.58  ps=120.58
+* crossed cascodes, matched to MN, isolated p-wells
+XMC1   yp      vc      xp      xp   sky130_fd_pr__nfet_01v8_lvt w=400   l=0.5  ad=58      as=58      pd=406     ps=406      $ MN's current in weak inversion, so 1/gm_c = 1/gm_n; half MN's width for a fast crossed node
+XMC2   yn      vc      xn      xn   sky130_fd_pr__nfet_01v8_lvt w=400   l=0.5  ad=58      as=58      pd=406     ps=406   
 
-* folded diodes, the -1/gm_p term
-XMF1   df1     fold1   common  vss  sky130_fd_pr__nfet_01v8_lvt w=210   l=4    ad=60.9    as=60.9    pd=420.58  ps=420.58   $ gm_f above gm_n, large area for offset
-XMF2   df2     fold2   common  vss  sky130_fd_pr__nfet_01v8_lvt w=210   l=4    ad=60.9    as=60.9    pd=420.58  ps=420.58
-XMFC1  fold1   vcn     df1     vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=2    ad=23.2    as=23.2    pd=160.58  ps=160.58   $ gives MF the Vds of MO
-XMFC2  fold2   vcn     df2     vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=2    ad=23.2    as=23.2    pd=160.58  ps=160.58
+* second cascodes
+* MC's drain must not follow the C1 node, or the crossed gate turns that node
+* into a negative resistance.
+XMD1   op      vd      yp      vss  sky130_fd_pr__nfet_01v8_lvt w=100   l=1    ad=14.5    as=14.5    pd=103     ps=103      $ weak inversion, about 0.05 V of Vdsat
+XMD2   on      vd      yn      vss  sky130_fd_pr__nfet_01v8_lvt w=100   l=1    ad=14.5    as=14.5    pd=103     ps=103   
 
-* output mirrors
-XMO1   dn1     fold1   common  vss  sky130_fd_pr__nfet_01v8_lvt w=210   l=4    ad=60.9    as=60.9    pd=420.58  ps=420.58   $ copy of MF, unity gain
-XMO2   dn2     fold2   common  vss  sky130_fd_pr__nfet_01v8_lvt w=210   l=4    ad=60.9    as=60.9    pd=420.58  ps=420.58
-XMNC1  outp    vcn     dn1     vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=2    ad=23.2    as=23.2    pd=160.58  ps=160.58   $ long for output resistance
-XMNC2  outn    vcn     dn2     vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=2    ad=23.2    as=23.2    pd=160.58  ps=160.58
-
-* output current sources
-XMQ1   so1     ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=60    l=16   ad=17.4    as=17.4    pd=120.58  ps=120.58   $ 15 uA fixed part, tracks MP
-XMQ2   so2     ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=60    l=16   ad=17.4    as=17.4    pd=120.58  ps=120.58
-XMR1   so1     cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=5     l=8    ad=1.45    as=1.45    pd=10.58   ps=10.58    $ CMFB trim, about 2.5 uA, area for matching
-XMR2   so2     cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=5     l=8    ad=1.45    as=1.45    pd=10.58   ps=10.58
-XMQC1  outp    vcp     so1     vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=2    ad=23.2    as=23.2    pd=160.58  ps=160.58   $ long for output resistance
-XMQC2  outn    vcp     so2     vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=2    ad=23.2    as=23.2    pd=160.58  ps=160.58
+* PMOS sources on the reference diode, CMFB trims
+XMB0   ib      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=16   ad=11.6    as=11.6    pd=80.58   ps=80.58    $ 10 uA, gm/I about 5
+XMP1   pp      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=20    l=16   ad=5.8     as=5.8     pd=40.58   ps=40.58    $ 5 uA of MN's 7.5 uA, gm/I about 5 for noise
+XMP2   pn      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=20    l=16   ad=5.8     as=5.8     pd=40.58   ps=40.58
+XMR1   pp      cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58    $ CMFB trim, 2.5 uA held by the input common-mode loop
+XMR2   pn      cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58
+XMPC1  op      vcp     pp      vdd  sky130_fd_pr__pfet_01v8_lvt w=100   l=1    ad=14.5    as=14.5    pd=103     ps=103      $ low Vdsat, holds MP against the swing
+XMPC2  on      vcp     pn      vdd  sky130_fd_pr__pfet_01v8_lvt w=100   l=1    ad=14.5    as=14.5    pd=103     ps=103   
 .ends cbuf_core

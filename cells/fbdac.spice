@@ -17,7 +17,7 @@ XMR2  pr    vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=8   ad=0.363 as
 XMR3  pr    vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=8   ad=0.363 as=0.363 pd=3.08 ps=3.08
 XMR4  pr    vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=8   ad=0.363 as=0.363 pd=3.08 ps=3.08
 XMRC  vbp   ib    pr    pr  sky130_fd_pr__pfet_01v8_lvt w=32  l=2    ad=9.28  as=9.28  pd=64.58 ps=64.58  $ same density as the output cascodes
-XRP   vbp   ib    vss   sky130_fd_pr__res_high_po w=1 l=92                                                 $ extra Vds for the units
+XRP   vbp   ib    vss   sky130_fd_pr__res_high_po w=1 l=70                                                 $ extra Vds for the units
 
 * ===========================================================================
 * NMOS reference, 1.25 uA

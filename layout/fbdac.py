@@ -58,7 +58,7 @@ SPINE = ["pr", "pc", "p1p", "p1n", "p2p", "p2n", "vbp", "ib", "vdd",
 TRUNK_PITCH = 1.0
 
 # res_high_po strips, w=1: XRP whole, XRN as three pieces
-XRP_LENGTH = 92.0
+XRP_LENGTH = 70.0
 XRN_PIECE = 99.205
 STRIP_PITCH = 2.0
 

@@ -59,6 +59,7 @@ def sndr_figures(params, seed=NOISE_SEED):
         "hd2_db":         with_noise["hd2_db"],
         "hd3_db":         with_noise["hd3_db"],
         "snr_quiet_db":   without["snr_db"],
+        "sndr_quiet_db":  without["sndr_db"],
         "noise_db":       -10 * np.log10(share),
         "noise_nv_rthz":  noisy.noise_density * 1e9,
         "v1_peak_v":      noisy.v1_peak,
@@ -72,7 +73,8 @@ def run_sndr(env):
     figures, frequency = sndr_figures(params)
     line = (f"{params.corner:<8} sndr {figures['sndr_db']:6.1f} dB  hd2 {figures['hd2_db']:6.1f} dBc"
             f"  hd3 {figures['hd3_db']:6.1f} dBc  noise alone {figures['noise_db']:6.1f} dB"
-            f"  ({figures['noise_nv_rthz']:.0f} nV/rtHz)  model, noise an estimate from .noise,"
+            f"  ({figures['noise_nv_rthz']:.0f} nV/rtHz)  sndr without noise {figures['sndr_quiet_db']:6.1f} dB"
+            f"  model, noise an estimate from .noise,"
             f" {params.source}, {frequency:.2f} Hz, {RECORD_CYCLES} cycles, Blackman-Harris")
     with open(os.path.join(env["SIGNOFF_DIR"], "sndr_line.txt"), "w") as handle:
         handle.write(line + "\n")

@@ -56,10 +56,21 @@ def input_noise_density(params, cycles, band_hz=None, table=None):
         raise LoopError(f"{params.origin}: noise table ({frequency[0]:g} to {frequency[-1]:g} Hz) "
                         f"does not cover {low:g} to {band_hz:g} Hz")
 
-    grid = np.geomspace(low, band_hz, NOISE_POINTS)
-    power = np.exp(np.interp(np.log(grid), np.log(frequency),
-                             2 * np.log(np.maximum(np.asarray(table), 1e-300))))
-    mean_power = np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid)) / (band_hz - low)
+    return band_density(frequency, table, low, band_hz)
+
+
+def table_power(known, table, frequency):
+    """Power density of a density table at the given frequencies, interpolated
+    linearly on log scales and held flat beyond the table's ends."""
+    return np.exp(np.interp(np.log(frequency), np.log(known),
+                            2 * np.log(np.maximum(np.asarray(table), 1e-300))))
+
+
+def band_density(known, table, low, high):
+    """Density of a table averaged in power from low to high."""
+    grid = np.geomspace(low, high, NOISE_POINTS)
+    power = table_power(known, table, grid)
+    mean_power = np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid)) / (high - low)
     return float(math.sqrt(mean_power))
 
 
@@ -80,8 +91,7 @@ def shaped_noise(params, table, count, seed):
     held flat beyond its ends, and DC is left out."""
     frequency = np.fft.rfftfreq(count, params.period)
     known = np.asarray(params.noise_f_hz)
-    power = np.exp(np.interp(np.log(np.maximum(frequency, known[0])), np.log(known),
-                             2 * np.log(np.maximum(np.asarray(table), 1e-300))))
+    power = table_power(known, table, np.maximum(frequency, known[0]))
     spectrum = np.fft.rfft(np.random.default_rng(seed).standard_normal(count))
     spectrum *= np.sqrt(power * params.clock_hz / 2)
     spectrum[0] = 0

@@ -27,7 +27,7 @@ STEP_BAND          = 0.01
 STARTUP_FINAL      = 1e-6
 STARTUP_DIFF_BOUND = 1e-3
 STARTUP_LEVEL_BAND = 0.02
-STARTUP_DEAD_LEVEL = 0.15   # V_X = I_MN R_in is about 0.3 V at every corner
+STARTUP_DEAD_LEVEL = 0.07   # V_X = I_MN R_in is about 0.14 V at every corner
 
 # buffer linearity
 LIN_AMPLITUDE      = 0.05
@@ -489,7 +489,12 @@ def phase_margin(frequency, loop):
     share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
     ugf = frequency[index] * (frequency[index + 1] / frequency[index]) ** share
     phase_ugf = phase[index] + share * (phase[index + 1] - phase[index])
-    return {"loop_dc_db": gain_db[0], "ugf_hz": ugf, "pm_deg": 180 + phase_ugf}
+
+    # A loop nested in a slower one rises at low frequency and can swing
+    # through 180 degrees between two points near its peak, so the phase at
+    # the crossover is read as a lag of 0 to 360 degrees.
+    lag = -phase_ugf % 360.0
+    return {"loop_dc_db": gain_db[0], "ugf_hz": ugf, "pm_deg": 180 - lag}
 
 
 def probed_loop(folder, bench):

@@ -466,7 +466,7 @@ def test_startup_takes_the_later_bound(tmp_path, imbalance_tau, expected_us):
 
 
 def test_startup_dead_bias(tmp_path):
-    level = rising(0.1, 1e-6)
+    level = rising(0.05, 1e-6)
     write_startup(tmp_path / "cbuf_startup.txt", level, level)
     assert measure.startup_figures(str(tmp_path))["settle_us"] == pytest.approx(30.0)
 
@@ -640,8 +640,7 @@ def instances(path, kinds):
 
 
 @pytest.mark.parametrize("bench, broken", [("cbuf_cmfb", {("cbuf_core", 14)}),
-                                           ("cbuf_icm", {("cbuf_core", 8), ("cbuf_core", 9)}),
-                                           ("cbuf_track", {("cbuf_bias", 6)})])
+                                           ("cbuf_icm", {("cbuf_core", 10)})])
 def test_loop_benches_join_the_leaves_as_the_buffer(bench, broken):
     # The loop benches join cbuf_core and cbuf_bias themselves, so that the
     # probe can sit in one line. Every other port must meet the net that
@@ -650,8 +649,8 @@ def test_loop_benches_join_the_leaves_as_the_buffer(bench, broken):
     kinds = ("cbuf_core", "cbuf_bias")
     buffer = instances(os.path.join(root, "cells", "cbuf.spice"), kinds)
     joined = instances(os.path.join(root, "benches", f"{bench}.sp"), kinds)
-    outer = dict(zip("vdd vss inp inn outp outn ib".split(),
-                     "vdd 0 inp inn outp outn ib_cbuf".split()))
+    outer = dict(zip("vdd vss inp inn outp outn ib ch chb".split(),
+                     "vdd 0 inp inn outp outn ib_cbuf vdd 0".split()))
     assert sorted(buffer) == sorted(joined) == sorted(kinds)
     for kind in kinds:
         expected = [outer.get(net, net) for net in buffer[kind]]
