@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/tsushuntmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := modulator overload leak cbuf_rin cbuf_cmrr cbuf_lin cbuf_step cbuf_startup cbuf_cmfb cbuf_icm cbuf_track gmint_cmfb offset switch_ron
+BENCHES := modulator overload leak noise cbuf_rin cbuf_cmrr cbuf_lin cbuf_step cbuf_startup cbuf_cmfb cbuf_icm gmint_cmfb offset switch_ron
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
@@ -14,7 +14,7 @@ RECORDS := build/records
 # corner crossings outside sign-off
 CROSSINGS         := signoff/records/crossings.toml
 CROSSING_CORNERS  := ss_cold_rclow ff_hot_lv_rchigh sf_hot fs_cold
-CROSSING_BENCHES  := cbuf_rin cbuf_lin cbuf_startup cbuf_cmfb cbuf_icm cbuf_track gmint_cmfb fbdac_out switch_ron offset
+CROSSING_BENCHES  := cbuf_rin cbuf_lin cbuf_startup cbuf_cmfb cbuf_icm gmint_cmfb fbdac_out switch_ron offset
 CROSSING_EXTREMES := ss_cold_rclow ff_hot_lv_rchigh
 MISMATCH_CORNERS  := tt ss_cold ff_hot
 

@@ -1,4 +1,4 @@
-* trim_steps   buffer output current at every trim code
+* trim_steps   buffer output current along a path of trim codes
 * ---------------------------------------------------------------------------
 * trim_steps.sp   trim DAC through the buffer, shunt at zero
 * ---------------------------------------------------------------------------
@@ -27,14 +27,17 @@ Vshunt shunt 0      0
 XRinp  shunt inp    0 sky130_fd_pr__res_high_po w=1 l=61.3
 XRinn  0     inn    0 sky130_fd_pr__res_high_po w=1 l=61.3
 
-* the code as a voltage, one bit line each
-Vcode  code  0      0
-Bt0    t0    0      v = {vdd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))
-Bt1    t1    0      v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
-Bt2    t2    0      v = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
-Bt3    t3    0      v = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
-Bt4    t4    0      v = {vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-Bt5    t5    0      v = {vdd} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))
+* Codes 0 and 63, each bit alone and the carries, one code a volt of s.
+* Sign-off runs ngspice in HSPICE compatibility mode, where a DC sweep
+* solves a new operating point at every point, so each code costs a whole
+* operating point and only the codes of the table are simulated.
+Vpath  s     0      0
+Bt0    t0    0      v = {vdd} * pwl(v(s), 0, 0, 1, 1, 2, 0, 3, 0, 4, 1, 5, 0, 6, 1, 7, 0, 8, 1, 9, 0, 10, 1, 11, 0, 12, 1, 13, 0, 14, 1, 15, 0, 16, 1, 17, 0, 18, 1)
+Bt1    t1    0      v = {vdd} * pwl(v(s), 0, 0, 1, 0, 2, 1, 3, 0, 4, 1, 5, 0, 6, 1, 7, 0, 8, 1, 9, 0, 10, 1, 11, 0, 12, 1, 13, 0, 14, 1, 15, 0, 16, 1, 17, 0, 18, 1)
+Bt2    t2    0      v = {vdd} * pwl(v(s), 0, 0, 1, 0, 2, 0, 3, 1, 4, 1, 5, 0, 6, 1, 7, 0, 8, 1, 9, 0, 10, 1, 11, 0, 12, 1, 13, 0, 14, 1, 15, 0, 16, 1, 17, 0, 18, 1)
+Bt3    t3    0      v = {vdd} * pwl(v(s), 0, 0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 1, 6, 1, 7, 0, 8, 0, 9, 1, 10, 1, 11, 0, 12, 0, 13, 1, 14, 1, 15, 0, 16, 0, 17, 1, 18, 1)
+Bt4    t4    0      v = {vdd} * pwl(v(s), 0, 0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 0, 6, 0, 7, 1, 8, 1, 9, 1, 10, 1, 11, 0, 12, 0, 13, 0, 14, 0, 15, 1, 16, 1, 17, 1, 18, 1)
+Bt5    t5    0      v = {vdd} * pwl(v(s), 0, 0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 0, 6, 0, 7, 0, 8, 0, 9, 0, 10, 0, 11, 1, 12, 1, 13, 1, 14, 1, 15, 1, 16, 1, 17, 1, 18, 1)
 Xtrim  vdd   0      ib_trim t0 t1 t2 t3 t4 t5 inp inn trimdac
 
 * ---------------------------------------------------------------------------
@@ -57,10 +60,12 @@ Ghldn  0     outn   outp outn 1
 * Runs
 * ---------------------------------------------------------------------------
 
-* One operating point a code, each line the code and both output currents.
+* Each line the position on the path, the supply, the bit lines and both
+* output currents.
 .control
 set num_threads=1
-dc Vcode 0 63 1
-wrdata trim_steps.txt v(code) i(vmeasp) i(vmeasn)
+save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vmeasp) i(vmeasn)
+dc Vpath 0 18 1
+wrdata trim_steps.txt v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vmeasp) i(vmeasn)
 .endc
 .end

@@ -44,7 +44,7 @@ XPC    vcp     vcp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=7.5   l=16   a
 * XMCD copies MC's source from vc, so MC keeps its Vds when the shunt's
 * common mode moves the pins and the loop moves vc with them.
 XPD    vd      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58    $ 2.5 uA, a quarter of the reference
-XMDD   vd      vd      yd      vss  sky130_fd_pr__nfet_01v8_lvt w=33.3  l=1    ad=9.66    as=9.66    pd=67.2    ps=67.2     $ MD at 2.5 uA
+XMDD   vd      vd      yd      vss  sky130_fd_pr__nfet_01v8_lvt w=50    l=3    ad=14.5    as=14.5    pd=100.58  ps=100.58   $ MD at 2.5 uA
 XRY    yd      xd      vss  sky130_fd_pr__res_high_po w=0.35 l=35.0                                              $ 0.11 V of Vds for MC
 XMCD   vdd     vc      xd      xd   sky130_fd_pr__nfet_01v8_lvt w=133.3 l=0.5  ad=38.66   as=38.66   pd=267.2   ps=267.2     $ MC at 2.5 uA, follower
 XNSa   xd      vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=10    l=4    ad=2.9     as=2.9     pd=20.58   ps=20.58    $ 5 uA, half of it from XPD
@@ -70,7 +70,7 @@ XPV    vc      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=16   a
 * lifts vc until the stack conducts. XNI holds su at vss once ir is up.
 XPI    su      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5   l=16   ad=0.145   as=0.145   pd=1.58    ps=1.58     $ 0.125 uA
 XNI    su      ir      vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58    as=0.58    pd=4.58    ps=4.58     $ strong against XPI at ir's working point
-XSU    vdd     su      vc      vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XSU    vdd     su      vc      vc   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XDS    su      su      vd      su   sky130_fd_pr__nfet_01v8_lvt w=1     l=1    ad=0.29    as=0.29    pd=2.58    ps=2.58     $ caps su near vd, so XSU leaves vc close to its working point
 XCV    vc      vss     sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7                                                  $ 10 pF, keeps this loop ten times slower than the CMFB
 
@@ -87,15 +87,14 @@ XMT3   s2a     vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=20    l=4    a
 XMT4   s2b     vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=20    l=4    ad=5.8     as=5.8     pd=40.58   ps=40.58
 XRD1   s1a     s1b     vss  sky130_fd_pr__res_high_po w=0.35 l=33.7                                              $ 40 kOhm, 0.2 V of linear range
 XRD2   s2a     s2b     vss  sky130_fd_pr__res_high_po w=0.35 l=33.7
-XMS1   dn      outp    s1a     vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=1    ad=5.8     as=5.8     pd=40.58   ps=40.58
+XMS1   vdd     outp    s1a     vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=1    ad=5.8     as=5.8     pd=40.58   ps=40.58
 XMS2   cmfb    vref    s1b     vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=1    ad=5.8     as=5.8     pd=40.58   ps=40.58
-XMS3   dn      outn    s2a     vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=1    ad=5.8     as=5.8     pd=40.58   ps=40.58
+XMS3   vdd     outn    s2a     vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=1    ad=5.8     as=5.8     pd=40.58   ps=40.58
 XMS4   cmfb    vref    s2b     vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=1    ad=5.8     as=5.8     pd=40.58   ps=40.58
 XMDa   cmfb    cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58    $ four trim units, 10 uA at balance
 XMDb   cmfb    cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58
 XMDc   cmfb    cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58
 XMDd   cmfb    cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58
-XMSD   dn      dn      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=16   ad=11.6    as=11.6    pd=80.58   ps=80.58    $ gives the sense devices XMS2's Vds, DIBL would shift the balance
 
 * common-mode capacitors on the C1 side
 XCM1   outp    vss     sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3                                                  $ 1.6 pF, dominant pole of the CMFB

@@ -26,8 +26,8 @@ XMC2   yn      vc      xn      xn   sky130_fd_pr__nfet_01v8_lvt w=400   l=0.5  a
 * second cascodes
 * MC's drain must not follow the C1 node, or the crossed gate turns that node
 * into a negative resistance.
-XMD1   op      vd      yp      vss  sky130_fd_pr__nfet_01v8_lvt w=100   l=1    ad=14.5    as=14.5    pd=103     ps=103      $ weak inversion, about 0.05 V of Vdsat
-XMD2   on      vd      yn      vss  sky130_fd_pr__nfet_01v8_lvt w=100   l=1    ad=14.5    as=14.5    pd=103     ps=103   
+XMD1   op      vd      yp      vss  sky130_fd_pr__nfet_01v8_lvt w=150   l=3    ad=21.75   as=21.75   pd=156     ps=156      $ weak inversion, about 0.05 V of Vdsat, long for gain
+XMD2   on      vd      yn      vss  sky130_fd_pr__nfet_01v8_lvt w=150   l=3    ad=21.75   as=21.75   pd=156     ps=156   
 
 * PMOS sources on the reference diode, CMFB trims
 XMB0   ib      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=16   ad=11.6    as=11.6    pd=80.58   ps=80.58    $ 10 uA, gm/I about 5

@@ -348,14 +348,13 @@ def harmonics(characteristic, amplitude, points=LIN_POINTS):
     return np.abs(spectrum) * 2 / points
 
 
-def lin_figures(folder):
+def sweep_figures(path):
     """HD2 and HD3 at 50 mV from a polynomial fit of the DC sweep.
 
     On the buffer a fifth-order fit leaves about -160 dB of the fundamental,
     and higher orders move HD2 and HD3 by less than 0.01 dB. The fit must
     stay within LIN_RESIDUAL of the fundamental at every point, or a harmonic
     near the rows' limit could hide in what it left out."""
-    path = os.path.join(folder, "cbuf_lin.txt")
     sweep = read_finite(path, ["out_p", "out_n"])
     shunt = sweep["time"]
     current = sweep["out_p"] - sweep["out_n"]
@@ -378,6 +377,17 @@ def lin_figures(folder):
         "hd3_db": 20 * math.log10(level[3] / level[1]),
         "fit_residual_db": 20 * math.log10(max(residual, 1e-15)),
     }
+
+
+def lin_figures(folder):
+    """The worse of the two chopper phases, each swept on its own."""
+    phases = [sweep_figures(os.path.join(folder, name))
+              for name in ("cbuf_lin.txt", "cbuf_lin_swapped.txt")]
+    figures = dict(phases[0])
+    for key in ("hd2_db", "hd3_db", "fit_residual_db"):
+        figures[key] = max(phase[key] for phase in phases)
+    figures["gain_swapped_us"] = phases[1]["gain_us"]
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -512,20 +522,6 @@ def loop_figures(folder, bench):
     return phase_margin(*probed_loop(folder, bench))
 
 
-def peak_gain(frequency, loop):
-    """Largest loop gain over the sweep, and where it lies.
-
-    A loop whose gain stays below 0 dB at every frequency has no crossover
-    and cannot oscillate, whatever its phase."""
-    gain_db = 20 * np.log10(np.abs(loop))
-    index = int(np.argmax(gain_db))
-    return {"loop_dc_db": gain_db[0], "peak_db": gain_db[index], "peak_hz": frequency[index]}
-
-
-def track_figures(folder):
-    return peak_gain(*probed_loop(folder, "cbuf_track"))
-
-
 # ---------------------------------------------------------------------------
 # Input switches
 # ---------------------------------------------------------------------------
@@ -578,7 +574,6 @@ BENCHES = {
     "cbuf_cmfb": functools.partial(loop_figures, bench="cbuf_cmfb"),
     "cbuf_icm": functools.partial(loop_figures, bench="cbuf_icm"),
     "gmint_cmfb": functools.partial(loop_figures, bench="gmint_cmfb"),
-    "cbuf_track": track_figures,
     "switch_ron": switch_figures,
 }
 

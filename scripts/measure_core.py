@@ -12,22 +12,23 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, read_values, report  # noqa: E402
 
 DRIVES = ("pos", "neg")
-NAMES = [f"{pin}_{drive}_a" for drive in DRIVES for pin in ("inp", "inn", "outp", "outn")]
+NAMES = [f"{pin}_{drive}_a" for drive in DRIVES for pin in ("ap", "an", "op", "on")]
 
 # below this change of differential pin current the two drives count as one
 SMALLEST_DRIVE = 1e-9
 
 
 def current_gain(values):
-    """Change of the differential current out of the outputs over the change
-    of the differential current drawn from the pins, between the two drives.
-    Every current is the one leaving the core at its pin, so a pin pulled
-    harder must push more current out of the output on its own side."""
+    """Change of the differential current into the outputs over the change
+    of the differential current out of the pins, between the two drives.
+    A pin current is the one drawn out of the core at the pin and an output
+    current the one drawn into it at the output, so a pin pulled harder
+    draws more current into the output on its own side."""
     def differential(drive, first, second):
         return values[f"{first}_{drive}_a"] - values[f"{second}_{drive}_a"]
 
-    pins = differential("pos", "inp", "inn") - differential("neg", "inp", "inn")
-    outputs = differential("pos", "outp", "outn") - differential("neg", "outp", "outn")
+    pins = differential("pos", "ap", "an") - differential("neg", "ap", "an")
+    outputs = differential("pos", "op", "on") - differential("neg", "op", "on")
     if abs(pins) < SMALLEST_DRIVE:
         raise MeasureError("the two drives give the same differential pin current")
     return outputs / pins

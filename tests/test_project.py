@@ -316,7 +316,8 @@ def distortion(gain, second, third, amplitude=0.05):
 def test_lin_known_harmonics(tmp_path, second, third):
     gain = -48.6e-6
     square, cube = distortion(gain, second, third)
-    write_sweep(tmp_path / "cbuf_lin.txt", [2e-7, gain, square, cube])
+    for name in ("cbuf_lin.txt", "cbuf_lin_swapped.txt"):
+        write_sweep(tmp_path / name, [2e-7, gain, square, cube])
     figures = measure.lin_figures(str(tmp_path))
 
     # exact for a cubic, where the cube term also moves the fundamental
@@ -328,15 +329,38 @@ def test_lin_known_harmonics(tmp_path, second, third):
     assert figures["gain_us"] == pytest.approx(-48.6, rel=1e-6)
 
 
-def test_lin_garbled_sweep(tmp_path):
+@pytest.mark.parametrize("worse", ["cbuf_lin.txt", "cbuf_lin_swapped.txt"])
+def test_lin_takes_the_worse_phase(tmp_path, worse):
+    gain = -48.6e-6
+    for name in ("cbuf_lin.txt", "cbuf_lin_swapped.txt"):
+        # the worse phase has ten times the square and cube terms, 20 dB more
+        scale = 10 if name == worse else 1
+        square, cube = distortion(gain, scale, scale)
+        write_sweep(tmp_path / name, [2e-7, gain, square, cube])
+    figures = measure.lin_figures(str(tmp_path))
+    assert figures["hd2_db"] == pytest.approx(-60, abs=0.1)
+    assert figures["hd3_db"] == pytest.approx(-75, abs=0.1)
+
+
+def test_lin_missing_phase(tmp_path):
+    write_sweep(tmp_path / "cbuf_lin.txt", [2e-7, -48.6e-6, 1e-8, 1e-8])
+    with pytest.raises(measure.MeasureError):
+        measure.lin_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("garbled", ["cbuf_lin.txt", "cbuf_lin_swapped.txt"])
+def test_lin_garbled_sweep(tmp_path, garbled):
+    write_sweep(tmp_path / "cbuf_lin.txt", [2e-7, -48.6e-6, 1e-8, 1e-8])
+    write_sweep(tmp_path / "cbuf_lin_swapped.txt", [2e-7, -48.6e-6, 1e-8, 1e-8])
     with open(os.path.join(CASES, "cbuf_lin_garbled.txt")) as source:
-        (tmp_path / "cbuf_lin.txt").write_text(source.read())
+        (tmp_path / garbled).write_text(source.read())
     with pytest.raises(measure.MeasureError):
         measure.lin_figures(str(tmp_path))
 
 
 def test_lin_sweep_short_of_the_amplitude(tmp_path):
     write_sweep(tmp_path / "cbuf_lin.txt", [0, -48.6e-6, 1e-7], low=-0.04, high=0.04, points=81)
+    write_sweep(tmp_path / "cbuf_lin_swapped.txt", [0, -48.6e-6, 1e-7])
     with pytest.raises(measure.MeasureError):
         measure.lin_figures(str(tmp_path))
 
@@ -348,7 +372,8 @@ def test_lin_refuses_a_poor_fit(tmp_path):
     with open(tmp_path / "cbuf_lin.txt", "w") as handle:
         for volt, amps in zip(shunt, current):
             handle.write(f"{volt:.10e} {amps:.10e} {volt:.10e} 0\n")
-    with pytest.raises(measure.MeasureError):
+    write_sweep(tmp_path / "cbuf_lin_swapped.txt", [2e-7, -48.6e-6, 1e-8, 1e-8])
+    with pytest.raises(measure.MeasureError, match="fit leaves"):
         measure.lin_figures(str(tmp_path))
 
 
@@ -658,41 +683,6 @@ def test_loop_benches_join_the_leaves_as_the_buffer(bench, broken):
         differ = {(kind, index) for index, (net, want) in enumerate(zip(joined[kind], expected))
                   if net != want}
         assert differ == {item for item in broken if item[0] == kind}
-
-
-# ---------------------------------------------------------------------------
-# Tracking loop
-# ---------------------------------------------------------------------------
-
-def test_tracking_loop_peak(tmp_path):
-    frequency = np.logspace(0, 10, 201)
-    write_tian(tmp_path, "cbuf_track", frequency, 0.09, 1e5, 30e6)
-    figures = measure.track_figures(str(tmp_path))
-    forward, source, load = loop_parts(frequency, 0.09, 1e5, 30e6)
-    exact = 20 * np.log10(np.abs(forward * load / (source + load)))
-
-    # 0.09 behind a 20k over 10k divider is 0.03, -30.5 dB at low frequency
-    assert figures["peak_db"] == pytest.approx(exact.max(), abs=0.01)
-    assert figures["peak_db"] == pytest.approx(20 * np.log10(0.03), abs=0.05)
-    assert figures["peak_hz"] < 1e3
-
-
-@pytest.mark.parametrize("where", [60, 200])
-def test_peak_gain_picks_the_largest(where):
-    frequency = np.logspace(0, 10, 201)
-    loop = np.full(201, 0.01 + 0j)
-    loop[where] = 0.2j
-    figures = measure.peak_gain(frequency, loop)
-    assert figures["peak_db"] == pytest.approx(20 * np.log10(0.2))
-    assert figures["peak_hz"] == pytest.approx(frequency[where])
-    assert figures["loop_dc_db"] == pytest.approx(-40)
-
-
-def test_tracking_loop_missing_injection(tmp_path):
-    write_tian(tmp_path, "cbuf_track", np.logspace(0, 10, 201), 0.09, 1e5, 30e6)
-    os.remove(tmp_path / "cbuf_track_vinj.txt")
-    with pytest.raises(measure.MeasureError):
-        measure.track_figures(str(tmp_path))
 
 
 # ---------------------------------------------------------------------------
