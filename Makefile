@@ -22,7 +22,7 @@ MODEL_OUT := build/model
 comma   := ,
 space   := $(empty) $(empty)
 
-.PHONY: sim-typ corners mismatch crossings records sweep model calibrate logic gds layout unit signoff test clean
+.PHONY: sim-typ corners mismatch crossings records sweep headroom model calibrate logic gds layout unit signoff test clean
 
 # ---------------------------------------------------------------------------
 # Simulation
@@ -80,6 +80,12 @@ records: gds
 	  done; \
 	done; \
 	exit $$status
+
+# Saturation margins of the buffer and the DAC on the schematic at the three
+# low-supply corners, for the buffer's design note.
+headroom:
+	signoff sim signoff/records/headroom.toml headroom --corner ss_cold,sf_cold,fs_hot \
+	  --schematic -j 3 --out $(RECORDS)/headroom
 
 # One 288-cycle transient at each DC input, side by side.
 SWEEP_INPUTS := -0.06,-0.045,-0.03,-0.015,0,0.015,0.03,0.045,0.06

@@ -52,7 +52,7 @@ XNSb   xd      vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=10    l=4    a
 
 * common-mode reference
 XPA    vref    ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58    $ 2.5 uA
-XRT    vref    xa      vss  sky130_fd_pr__res_high_po w=0.35 l=163.7                                             $ 0.42 V, half the node swing above the cascodes' floor
+XRT    vref    xa      vss  sky130_fd_pr__res_high_po w=0.35 l=165.9                                             $ 0.42 V, half the node swing above the cascodes' floor
 XMNA   xa      xa      sa      sa   sky130_fd_pr__nfet_01v8_lvt w=533.3 l=0.5  ad=154.7   as=154.7   pd=1067.2  ps=1067.2    $ MN at 2.5 uA
 XRA    sa      vss     vss  sky130_fd_pr__res_high_po w=0.35 l=56.5                                              $ I_MN R_in at 2.5 uA
 

@@ -1,14 +1,16 @@
 # ---------------------------------------------------------------------------
 # kit.py   SKY130 layers and device drawing helpers
 # ---------------------------------------------------------------------------
-"""Shapes of transistors, taps, res_high_po resistors and MIM capacitors,
-drawn straight with klayout.db. Lengths are in um on the 5 nm grid."""
+"""Shapes of transistors, taps, isolated p-wells, res_high_po resistors and
+MIM capacitors, drawn straight with klayout.db. Lengths are in um on the
+5 nm grid."""
 
 import dataclasses
 
 import klayout.db as db
 
 LAYERS = {
+    "dnwell":  (64, 18),
     "nwell":   (64, 20),
     "diff":    (65, 20),
     "tap":     (65, 44),
@@ -72,6 +74,10 @@ class Drawing:
         if right - left < GRID / 2 or top - bottom < GRID / 2:
             raise ValueError(f"empty {layer} shape at ({x1}, {y1})")
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(left, bottom, right, top))
+
+    def region(self, layer, region):
+        """A db.Region in database units, for shapes with holes."""
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
 
     def label(self, layer, text, x, y):
         number = LAYERS[layer][0]
@@ -221,16 +227,119 @@ def finger_width(gates, length):
 TAP_HEIGHT = 0.5
 
 
-def tap(drawing, x1, x2, y, kind, height=TAP_HEIGHT):
-    """A strip of substrate (p) or well (n) contacts with its metal1 rail, bottom at y."""
+def tap(drawing, x1, x2, y, kind, height=TAP_HEIGHT, metal=True):
+    """A strip of substrate (p) or well (n) contacts with its metal1 rail,
+    bottom at y. Without metal the strip stops at local interconnect, so
+    that metal1 wires can cross it."""
     top = y + height
     drawing.rect("tap", x1, y, x2, top)
     drawing.rect("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y - IMPLANT, x2 + IMPLANT, top + IMPLANT)
     drawing.cuts("licon", x1 + 0.12, y + 0.12, x2 - 0.12, top - 0.12)
     drawing.rect("li", x1, y, x2, top)
-    drawing.cuts("mcon", x1 + 0.12, y + 0.12, x2 - 0.12, top - 0.12)
-    drawing.rect("met1", x1, y, x2, top)
+    if metal:
+        drawing.cuts("mcon", x1 + 0.12, y + 0.12, x2 - 0.12, top - 0.12)
+        drawing.rect("met1", x1, y, x2, top)
     return y + height / 2
+
+
+# ---------------------------------------------------------------------------
+# Isolated p-wells
+# ---------------------------------------------------------------------------
+
+DNWELL_PAST_HOLE  = 1.03     # deep n-well beyond the edge of an n-well hole
+NWELL_PAST_DNWELL = 0.4
+RING_INSET        = 0.18     # n-tap ring inside the n-well
+RING_WIDTH        = 0.5
+HOLE_MARGIN       = 0.6      # hole edge to the diffusion inside
+HOLE_GAP          = 2.0      # two rings, their n-select 0.38 apart
+DNWELL_TO_NWELL   = 4.5      # deep n-well to a separate n-well
+
+
+@dataclasses.dataclass
+class Island:
+    row: Row
+    hole: tuple          # the n-well hole, (x1, y1, x2, y2)
+    rail: float          # centre height of the p-tap rail
+
+
+def isolated_mos(drawing, wiring, x, y, width, length, gates, regions, body, lvt=True):
+    """An NMOS in an n-well hole of its own over deep n-well, on a p-tap
+    rail at y that ties the hole's p-well to body.
+
+    Every terminal on body drops to the rail and every other one leaves up,
+    because a wire down would cross the rail. A second p-tap strip over the
+    gate contacts stops at local interconnect, so the wires up cross it."""
+    right = x + finger_width(len(gates), length)
+    rail = tap(drawing, x, right, y, "p")
+    sides = ["down" if net == body else "up" for net in gates + regions]
+    row = mos(drawing, x, y + TAP_HEIGHT + RAIL_GAP, width, length, gates, regions, sides, "n", lvt)
+    for terminal in row.terminals:
+        if terminal.side == "down":
+            wiring.wire("met1", body, terminal.x - 0.16, rail, terminal.x + 0.16, terminal.y)
+    wiring.shapes.append(("met1", body, (x, y, right, y + TAP_HEIGHT)))
+
+    # Magic wants every N diffusion in deep n-well within 15 um of a p-tap
+    # (LU.2.1), which the rail alone misses on tall fingers.
+    upper = row.top + gate_pad("n") + 0.2
+    tap(drawing, x, right, upper, "p", metal=False)
+    hole = (x - HOLE_MARGIN, y - HOLE_MARGIN, right + HOLE_MARGIN, upper + TAP_HEIGHT + HOLE_MARGIN)
+    return Island(row, hole, rail)
+
+
+def isolated_strip(drawing, wiring, x, y, width, length, fingers, gate, source, drain, lvt=True, dummies=False):
+    """The fingers of strip, sources at both ends, with the body on the source."""
+    if fingers % 2:
+        raise ValueError("isolated_strip: an even number of fingers, so that both ends are sources")
+    gates = [gate] * fingers
+    regions = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    if dummies:
+        gates = [source] + gates + [source]
+        regions = [source] + regions + [source]
+    return isolated_mos(drawing, wiring, x, y, width, length, gates, regions, source, lvt)
+
+
+def deep_nwell(drawing, wiring, holes):
+    """One deep n-well under a group of holes, covered by n-well everywhere
+    but the holes, with an n-tap ring round each hole.
+
+    The rings stop at local interconnect so that metal1 can cross them. The
+    ring sides on the left and right edges of the group carry metal1, and
+    the ends of each are returned as terminals for the well's supply."""
+    for index, first in enumerate(holes):
+        for second in holes[index + 1:]:
+            gap = max(second[0] - first[2], first[0] - second[2], second[1] - first[3], first[1] - second[3])
+            if gap < HOLE_GAP - 1e-6:
+                raise ValueError(f"deep_nwell: holes {first} and {second} are {gap:.2f} um apart")
+    left = min(hole[0] for hole in holes)
+    bottom = min(hole[1] for hole in holes)
+    right = max(hole[2] for hole in holes)
+    top = max(hole[3] for hole in holes)
+    drawing.rect("dnwell", left - DNWELL_PAST_HOLE, bottom - DNWELL_PAST_HOLE,
+                 right + DNWELL_PAST_HOLE, top + DNWELL_PAST_HOLE)
+
+    # n-well over all but the holes
+    reach = DNWELL_PAST_HOLE + NWELL_PAST_DNWELL
+    dbu = drawing.layout.dbu
+    well = db.Region(db.DBox(left - reach, bottom - reach, right + reach, top + reach).to_itype(dbu))
+    for x1, y1, x2, y2 in holes:
+        well -= db.Region(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)).to_itype(dbu))
+    drawing.region("nwell", well)
+
+    # n-tap rings and the supply ties
+    inner, outer = RING_INSET, RING_INSET + RING_WIDTH
+    terminals = []
+    for x1, y1, x2, y2 in holes:
+        tap(drawing, x1 - outer, x2 + outer, y1 - outer, "n", height=RING_WIDTH, metal=False)
+        tap(drawing, x1 - outer, x2 + outer, y2 + inner, "n", height=RING_WIDTH, metal=False)
+        for side, edge in ((x1 - outer, abs(x1 - left) < 1e-6), (x2 + inner, abs(x2 - right) < 1e-6)):
+            tap(drawing, side, side + RING_WIDTH, y1 - inner, "n", height=y2 - y1 + 2 * inner, metal=False)
+            if edge:
+                centre = side + RING_WIDTH / 2
+                drawing.cuts("mcon", side + 0.12, y1 - outer + 0.12, side + RING_WIDTH - 0.12, y2 + outer - 0.12)
+                wiring.wire("met1", "vdd", centre - 0.16, y1 - outer, centre + 0.16, y2 + outer)
+                terminals.append(Terminal("vdd", centre, y1 - outer, "down"))
+                terminals.append(Terminal("vdd", centre, y2 + outer, "up"))
+    return (left - reach, bottom - reach, right + reach, top + reach), terminals
 
 
 # ---------------------------------------------------------------------------

@@ -14,7 +14,7 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 WIDTH = 900
 
 # Layers drawn, from the kit's own colours; the rest would only clutter.
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20),
+SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20),
          (69, 20), (70, 20), (71, 20), (89, 44), (86, 20)}
 
 

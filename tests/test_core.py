@@ -12,18 +12,18 @@ import measure_core  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "measure_core.py")
-QUIESCENT = 15e-6
+QUIESCENT = 7.5e-6
 
 
 def currents(gain=1.0, drive=0.5e-6, offset=0.0, common=0.0):
     """What the deck writes for a core whose outputs follow the pins: a pin
-    pulled harder pushes more current out of the output on its own side."""
+    pulled harder draws more current into the output on its own side."""
     values = {}
     for name, sign in (("pos", 1), ("neg", -1)):
-        values[f"inp_{name}_a"] = QUIESCENT + sign * drive
-        values[f"inn_{name}_a"] = QUIESCENT - sign * drive
-        values[f"outp_{name}_a"] = common + offset / 2 + sign * gain * drive
-        values[f"outn_{name}_a"] = common - offset / 2 - sign * gain * drive
+        values[f"ap_{name}_a"] = QUIESCENT + sign * drive
+        values[f"an_{name}_a"] = QUIESCENT - sign * drive
+        values[f"op_{name}_a"] = common + offset / 2 + sign * gain * drive
+        values[f"on_{name}_a"] = common - offset / 2 - sign * gain * drive
     return values
 
 
@@ -62,25 +62,25 @@ def test_offset_and_common_mode_cancel(tmp_path):
 
 def test_common_mode_step_in_one_drive_cancels(tmp_path):
     values = currents()
-    values["outp_pos_a"] += 0.1e-6
-    values["outn_pos_a"] += 0.1e-6
+    values["op_pos_a"] += 0.1e-6
+    values["on_pos_a"] += 0.1e-6
     assert measure_core.figures(write(tmp_path, values))["current_gain"] == pytest.approx(1.0, abs=1e-9)
     values = currents()
-    values["outp_neg_a"] -= 0.1e-6
-    values["outn_neg_a"] -= 0.1e-6
+    values["op_neg_a"] -= 0.1e-6
+    values["on_neg_a"] -= 0.1e-6
     assert measure_core.figures(write(tmp_path, values))["current_gain"] == pytest.approx(1.0, abs=1e-9)
 
 
 def test_swapped_outputs_give_minus_one(tmp_path):
     values = currents()
     for drive in ("pos", "neg"):
-        values[f"outp_{drive}_a"], values[f"outn_{drive}_a"] = values[f"outn_{drive}_a"], values[f"outp_{drive}_a"]
+        values[f"op_{drive}_a"], values[f"on_{drive}_a"] = values[f"on_{drive}_a"], values[f"op_{drive}_a"]
     assert measure_core.figures(write(tmp_path, values))["current_gain"] == pytest.approx(-1.0, abs=1e-9)
 
 
 def test_swapped_drives_keep_the_sign(tmp_path):
     values = currents(gain=0.98)
-    for pin in ("inp", "inn", "outp", "outn"):
+    for pin in ("ap", "an", "op", "on"):
         values[f"{pin}_pos_a"], values[f"{pin}_neg_a"] = values[f"{pin}_neg_a"], values[f"{pin}_pos_a"]
     assert measure_core.figures(write(tmp_path, values))["current_gain"] == pytest.approx(0.98, abs=1e-9)
 
@@ -88,7 +88,7 @@ def test_swapped_drives_keep_the_sign(tmp_path):
 def test_one_side_dead_gives_half(tmp_path):
     values = currents()
     for drive in ("pos", "neg"):
-        values[f"outn_{drive}_a"] = 0.0
+        values[f"on_{drive}_a"] = 0.0
     assert measure_core.figures(write(tmp_path, values))["current_gain"] == pytest.approx(0.5, abs=1e-9)
 
 
@@ -103,19 +103,19 @@ def test_missing_file_fails(tmp_path):
 
 def test_missing_value_fails(tmp_path):
     values = currents()
-    del values["outn_neg_a"]
+    del values["on_neg_a"]
     with pytest.raises(MeasureError):
         measure_core.figures(write(tmp_path, values))
 
 
 def test_garbled_line_fails(tmp_path):
     with pytest.raises(MeasureError):
-        measure_core.figures(write(tmp_path, currents(), extra="outp_pos_a 6.05e-07 A\n"))
+        measure_core.figures(write(tmp_path, currents(), extra="op_pos_a 6.05e-07 A\n"))
 
 
 def test_drives_that_agree_fail(tmp_path):
     values = currents()
-    values["inp_neg_a"], values["inn_neg_a"] = values["inp_pos_a"], values["inn_pos_a"]
+    values["ap_neg_a"], values["an_neg_a"] = values["ap_pos_a"], values["an_pos_a"]
     with pytest.raises(MeasureError):
         measure_core.figures(write(tmp_path, values))
 
