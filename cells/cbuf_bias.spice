@@ -72,7 +72,7 @@ XPI    su      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5   l=16   a
 XNI    su      ir      vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58    as=0.58    pd=4.58    ps=4.58     $ strong against XPI at ir's working point
 XSU    vdd     su      vc      vc   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XDS    su      su      vd      su   sky130_fd_pr__nfet_01v8_lvt w=1     l=1    ad=0.29    as=0.29    pd=2.58    ps=2.58     $ caps su near vd, so XSU leaves vc close to its working point
-XCV    vc      vss     sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7                                                  $ 10 pF, keeps this loop ten times slower than the CMFB
+XCV    vc      vss     sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                      $ 5 pF, keeps this loop several times slower than the CMFB
 
 * ===========================================================================
 * Output common-mode feedback

@@ -329,7 +329,7 @@ was checked against the runs named.
        buffer's architecture, left to a reviewed revision of the plan.
      - sndr row at every corner (pending, with its best figure), and the
        note on modulator noise.
-   * - 27
+   * - 37
      - With the bit held, .noise counts the noise of the bias block and the
        DAC's NMOS reference, which sets the size of I1, as input noise at
        full scale. In the loop the bit stream multiplies it.
@@ -339,13 +339,13 @@ was checked against the runs named.
        back whole and its 1/f part reaches the band with the signal.
      - tests of the split with known shares, and of the white and 1/f parts
        of a DAC noise against the signal amplitude.
-   * - 28
+   * - 38
      - bit, the controller's input, is a keyword of SystemVerilog.
      - minor
      - The port is the escaped name \\bit, which netlists and the flow see
        as bit.
      - Icarus testbenches, Yosys with read_slang, the OpenROAD flow.
-   * - 29
+   * - 39
      - The flow times its slow and fast corners with one RC extraction, so
        the fast corner's hold slack (0.19 ns after a 0.10 ns repair margin)
        is not checked against the kit's minimum RC.
@@ -353,7 +353,112 @@ was checked against the runs named.
      - Hold is repaired with a 0.10 ns margin. Not measured further.
      - logic_hold_slack row, worst of both corners with a 5 % derate.
 
-6. Runs
+6. Review of the chopped plan and the cascode core
+==================================================
+
+The first cut missed the sndr row on noise, so the plan was changed to chop
+the buffer and then to replace its fold by a cascode core. Two reviews of the
+change, by reviewers who had the requirements, the plan, the earlier findings
+and the first cut's netlists, gave the findings below (numbered as in the
+design review of the plan). The cascode core of this revision is the fix for
+most of them. The figures are from the runs named in the last column, on the
+schematic unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The fold (MF diode, MO mirror) puts four pairs of current sources in
+       the signal path, weighted to the input through R_in + R_s + 1/gm_n,
+       and cannot reach the core's 50 nV/rtHz at any V_eff.
+     - serious
+     - Cascode core: MN's current reaches C1 through the crossed cascode MC
+       and the second cascode MD, and only the PMOS sources MP and the CMFB
+       trims MR feed noise to C1.
+     - noise bench, row noise_core (24.8 to 32.7 nV/rtHz over the corners,
+       chopped estimate), and the table of noise by device in the note on
+       the cascode core.
+   * - 28
+     - The fold's output branch left 0.22 V for the margins of four devices
+       at fs_hot, and the V_eff that noise needs did not fit.
+     - serious
+     - Cascode core with a headroom table device by device at ss_cold,
+       sf_cold and fs_hot, shunt at -60 and +60 mV, each C1 node at both
+       ends of its range.
+     - make headroom (scripts/headroom.py). Every device keeps 50 mV at
+       ss_cold and sf_cold. At fs_hot XMD1 keeps 46 mV and the DAC's PMOS
+       cascode 48 mV in one case each (note on the cascode core).
+   * - 29
+     - The DAC's fixed PMOS sources feed the C1 nodes whatever the bit, so
+       their noise is additive and was booked in the bit-multiplied line.
+     - serious
+     - Own budget line, additive. Chopping the two source groups is part of
+       the chopper's work and not built yet.
+     - noise bench, row noise_dacp (59.9 to 75.4 nV/rtHz, pending with the
+       next piece of work).
+   * - 30
+     - The input chopper's on-resistance moves with the shunt's common
+       mode and adds to R_ind's slope.
+     - margin
+     - Input chopper at W=100 L=0.15 (about 9 Ohm at ss_cold, the W=200
+       version slowed the step), and cbuf_lin sweeps with Sp, Sn and the
+       chopper in place in both phases.
+     - cbuf_lin, rows hd2 and hd3 (-94.7 to -123 dBc and -99.6 to -120.8
+       dBc over the corners).
+   * - 31
+     - Degeneration alone cannot hold the white noise of I1's reference.
+     - margin
+     - Filtered reference lines, not built in this revision.
+     - noise bench, row noise_i1 (168 to 191 nV/rtHz, pending with the
+       next piece of work).
+   * - 32
+     - A C1 node couples through MC's drain into the crossed gate and
+       becomes a negative resistance of a few MOhm.
+     - serious
+     - Second cascode MD at W=150 L=3 between MC and C1, and the leak bench
+       reports the resistance with its sign at both ends of v1's range and
+       at zero.
+     - leak bench, row leak1: 60 to 196 MOhm at four corners, -320 MOhm at
+       ff_hot (pending, note on the crossed cascode's leak).
+   * - 33
+     - With bodies at vss, R_ind keeps a term that follows the common mode
+       (HD2 near -84 dBc).
+     - serious
+     - MN and MC each in an isolated p-well with the body on its own
+       source, drawn in four deep n-well holes.
+     - cbuf_rin rows rind_cm_neg and rind_cm_pos (R_ind moves by 3 to 6
+       Ohm over +-50 mV), cbuf_lin row hd2, LVS of signoff/cbuf_core.toml.
+   * - 34
+     - A native MN cannot hold its Vdsat, and neither form left 0.3 V for
+       each C1 node at 1.62 V.
+     - serious
+     - No native device. MN at W/L 3200 in weak inversion, the second
+       cascode gate taken from a follower of vc, the C1 common mode set a
+       fixed drop above a replica of MN, and the DAC's cascode drop moved.
+     - make headroom (the fs_hot shortfall is under finding 28).
+   * - 35
+     - An output chopper at a node without swing leaves MC unchopped.
+     - serious
+     - Output chopper at the C1 nodes (transmission gates between op, on and
+       outp, outn), common-mode capacitors on the C1 side.
+     - cells/cbuf_bias.spice. The chopper runs in the next piece of work,
+       so its effect is the chopped estimate of the noise bench only.
+   * - 36
+     - An overload or a start-up with a C1 node below its cascodes' limit
+       latches the crossed pair.
+     - serious
+     - A clamp on each buffer output node (XMA, XMK) trips at a replica of
+       the cascodes' limit and is off within v1's range.
+     - overload and cbuf_startup benches from unequal C1 voltages, and once
+       on a mismatch sample (rows recover and buffer_startup).
+
+7. Runs
 =======
 
 The table below gives the figures that cover the findings, from the `.ci/run`
@@ -452,7 +557,7 @@ from their netlists with estimated wire loads.
      - 0.02 or less
      - 0 to 0.0117
      - met
-   * - 29
+   * - 39
      - setup and hold slack of the routed calctl, worst of slow and fast
      - 0 ns or more
      - 471.8 ns and 0.186 ns

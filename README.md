@@ -34,21 +34,37 @@ SystemVerilog) searches the trim code at power-up.
 ```
 
 The buffer is two leaf cells under cells/cbuf.spice. Its core
-(cells/cbuf_core.spice) holds the matched devices: the common-gate pair MN,
-whose gates are crossed to the fold nodes, the folded diodes MF that give
-R_ind = 1/gm_n - 1/gm_f, the output mirrors MO, the drain and output sources
-MP and MQ on one reference diode, the CMFB trim devices MR and every cascode.
-It is drawn. The bias leaf (cells/cbuf_bias.spice) holds the mirror
-references, the cascoded sink at node common, the output CMFB and the
-common-mode tracking. A PMOS follower copies node common, which follows the
-input common mode, and a 1.15 MOhm res_high_po turns its move into a change
-of the buffer's reference current. Every current of the buffer then scales
-with the input common mode, so MF stays a fixed share of MN and MQ a fixed
-share of MO at signal frequency. That keeps R_ind flat against the shunt's
-common mode and keeps the common-mode pin current out of the differential
-output. The output CMFB senses each output with its own source-degenerated
-pair, which stays linear over the 0.15 V that each output moves at the ends
-of the integrator's range, so the C1 common mode holds there.
+(cells/cbuf_core.spice, drawn) holds the matched devices: the common-gate
+pair MN, the crossed cascodes MC, the second cascodes MD, the series
+resistors R_s, and the PMOS sources MP with the CMFB trims MR on one
+reference diode. MN's current flows from the PMOS sources through MD and MC
+into MN and out of the pin through R_s and the input resistor to the shunt.
+MN1's gate is MC2's source and MN2's gate is MC1's source, so
+R_ind = R_s + 1/gm_n - 1/gm_c per side. MN and MC carry one current and each
+sits in an isolated p-well with its body on its own source, so the two 1/gm
+terms nearly cancel and R_s sets most of R_ind. No diode or mirror carries
+the signal. The bias leaf (cells/cbuf_bias.spice) holds the input and output
+choppers, the replica stacks that set the second cascode gate and the C1
+common mode, the output CMFB, which trims the PMOS sources, the input
+common-mode loop, which moves MC's gates until the trims carry their nominal
+share and so holds MN's current at 7.5 uA, and a clamp on each output node.
+The choppers are in place and held in one phase by a tie cell at the top
+level. The chopper clock is not built yet.
+
+The buffer departs from the circuit of Safari and Azhari (Section II) in
+three ways. Its -1/gm term comes from crossed NMOS cascodes rather than from
+PMOS devices, because the first cut's fold, which conveyed MN's current
+through an NMOS diode and mirror, read 143 nV/rtHz of white noise at the
+input in .noise, and a count of its four source pairs never fell below about
+90 nV/rtHz at any V_eff, against the 50 nV/rtHz that the core is budgeted.
+R_ind is set by a poly resistor R_s, not by a gm ratio, because a
+difference of two gm terms moved by 7 % for each per cent of MN's current
+and by 29.5 Ohm over the shunt's common mode in the first cut (HD2 -68 to
+-74 dBc). Here R_ind moves by 3 to 6 Ohm over the same range. The buffer
+is chopped, because the flicker noise of the first cut's core read
+546 nV/rtHz at 100 Hz with 840 um2 devices. The cascode core reads 24.8 to
+32.7 nV/rtHz over the corners as the chopped estimate of the noise bench
+(note on the cascode core).
 
 ## 2. Pins
 
@@ -443,19 +459,21 @@ layout/png.py.
 
 | Block | Size | Placement | Row | Result |
 |---|---|---|---|---|
-| cbuf_core | 322.2 by 125.0 um | MF and MO in 28 fingers each, two rows in common centroid; MP, MQ and the reference diode in one L = 16 array on one centroid; MN, the cascodes and MR paired A B B A; dummies at every row end | core_gain, differential current gain with ideal bias, 0.985 to 1.015 | 0.9998 to 1.0001; DRC, LVS and extraction pass (40,256 um2, 4,121 fF of wiring) |
+| cbuf_core | 146.1 by 170.4 um | MN and MC in eight isolated p-well holes under one deep n-well, two rows MN1 MC1 MC2 MN2 over MN2 MC2 MC1 MN1 so that every centroid lies at the group's centre and each MN sits beside the MC that carries its current; MD1 and MD2 in a 2 by 2 common centroid; R_s as two strips between dummies; MPC paired A B B A; XMB0, MP and MR as W=10 L=16 units in three rows with XMB0 and MP on one centroid; dummies at row ends | core_gain, differential output current over differential pin current with ideal bias, 0.985 to 1.015 | 0.999999 to 1.0; DRC, LVS and extraction pass (24,902 um2, 3,920 fF of wiring) |
 | fbdac | 133.0 by 65.3 um | PMOS units in three rows whose source groups, reference and copy share one centroid; NMOS units in a 3 by 3 common-centroid array of pairs; dummies at row ends; every PMOS cascode in its own n-well | dac_ratio, I1 over the reference current, 0.98 to 1.02 | 0.990 to 1.001; DRC, LVS and extraction pass (8,691 um2, 707 fF of wiring) |
 
 ![buffer core](doc/cbuf_core.png)
 
 ![feedback DAC](doc/fbdac.png)
 
-Extraction moves R_ind at tt from 275.4 Ohm on the schematic to 292.7 Ohm,
-because the drawn W = 11.8 um units of MP run at a slightly different current
-density from the one-piece device in the schematic (model width bins). A
-30-sample mismatch run of the DAC's row alone read 0.981 to 1.026, so the
-plan's 2 % mirror budget covers about 1.6 sigma of the DAC. The row is judged
-without mismatch.
+Each isolated p-well is tied to its device's source by a p-tap rail and adds
+its junction to the deep n-well on that net, about 267 fF on each MN source
+and 98 fF on each crossed node. The trims XMR1 and XMR2 are single W=10 units
+16.5 um apart across one source rather than on a common centroid, since
+splitting them would change their unit width and model bin. The core has no
+mirror in its signal path, so its core_gain row mainly catches wiring and
+sign faults. R_ind at tt reads 322.3 Ohm with the core extracted and
+322.6 Ohm on the schematic (cbuf_rin, one run each).
 
 ## 11. Verification
 
