@@ -1,6 +1,6 @@
 * cbuf_startup   buffer start-up after a supply ramp
 * ---------------------------------------------------------------------------
-* cbuf_startup.sp   input settling after a 1 us supply ramp
+* cbuf_startup.sp   input settling after a supply ramp, C1 held apart
 * ---------------------------------------------------------------------------
 .include cells/bias.spice
 .include cells/cbuf.spice
@@ -61,12 +61,43 @@ Cservo hold 0 1
 Gservp outp 0 hold 0 1e-4
 Gservn 0 outn hold 0 1e-4
 
+* The modulator's loop pulls v1 back with at most I1 (2.5 uA) through the
+* DAC's duty cycle. Without this pull the open integrator keeps v1 near
+* 0.55 V after the release, beyond its range, with the low node near its clamp.
+Bloopp outp  0    i=2.5u*tanh((v(outp)-v(outn))/0.02)
+Bloopn 0     outn i=2.5u*tanh((v(outp)-v(outn))/0.02)
+
+* ---------------------------------------------------------------------------
+* C1 nodes held apart
+* ---------------------------------------------------------------------------
+* Kit switches hold one C1 node at vss and the other at vdd until 5 us, when
+* the bias is up at every corner, so the crossed pair starts from its latched
+* state. side = 1 holds outp low, side = 0 outn.
+Vrel   rel   0 pwl(0 1 5u 1 5.01u 0)
+Vside  side  0 1
+Bplo   gplo  0 v=v(vdd)*v(rel)*v(side)
+Bphi   gphi  0 v=v(vdd)*(1-v(rel)*(1-v(side)))
+Bnlo   gnlo  0 v=v(vdd)*v(rel)*(1-v(side))
+Bnhi   gnhi  0 v=v(vdd)*(1-v(rel)*v(side))
+Rplo   gplo  plo 1k
+Rphi   gphi  phi 1k
+Rnlo   gnlo  nlo 1k
+Rnhi   gnhi  nhi 1k
+XSplo  outp  plo  0   0   sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSphi  outp  phi  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSnlo  outn  nlo  0   0   sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSnhi  outn  nhi  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .control
 set num_threads=1
-save v(inp) v(inn)
-tran 10n 30u
+save v(inp) v(inn) v(outp) v(outn)
 
 * scripts/measure.py finds when the inputs are balanced and at their level
-wrdata cbuf_startup.txt v(inp) v(inn)
+tran 10n 30u
+wrdata cbuf_startup_outp_low.txt v(inp) v(inn) v(outp) v(outn)
+
+alter @Vside[dc] = 0
+tran 10n 30u
+wrdata cbuf_startup_outn_low.txt v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

@@ -45,8 +45,10 @@ Rcal   cal   0      1k
 Xmod   inp inn ibias clk trim5 trim4 trim3 trim2 trim1 trim0 cal bit vdd 0 tsushuntmod
 Cbit   bit   0      50f
 
-* integrators start at mid-supply, as in the modulator bench
-.ic v(xmod.v1p)={vdd/2} v(xmod.v1n)={vdd/2} v(xmod.v2p)={vdd/2} v(xmod.v2n)={vdd/2}
+* v1n starts near vss and v1p near vdd. The drive pushes v1n further down,
+* so the crossed pair starts latched and stays so through the overload unless
+* the clamp lifts v1n. The second integrator starts at mid-supply.
+.ic v(xmod.v1p)={vdd-0.05} v(xmod.v1n)=0.05 v(xmod.v2p)={vdd/2} v(xmod.v2n)={vdd/2}
 
 * ---------------------------------------------------------------------------
 * Run

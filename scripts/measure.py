@@ -28,6 +28,8 @@ STARTUP_FINAL      = 1e-6
 STARTUP_DIFF_BOUND = 1e-3
 STARTUP_LEVEL_BAND = 0.02
 STARTUP_DEAD_LEVEL = 0.07   # V_X = I_MN R_in is about 0.14 V at every corner
+STARTUP_SPREAD     = 1.0    # least C1 difference while the bench holds the nodes apart
+STARTUP_SIDES      = {"outp_low": -1, "outn_low": 1}   # sign of outp - outn while held
 
 # buffer linearity
 LIN_AMPLITUDE      = 0.05
@@ -471,9 +473,22 @@ def startup_time(time, level_p, level_n):
 
 
 def startup_figures(folder):
-    run = read_finite(os.path.join(folder, "cbuf_startup.txt"), ["level_p", "level_n"])
-    final, settle = startup_time(run["time"], run["level_p"], run["level_n"])
-    return {"vinp_final_v": final, "settle_us": settle * 1e6}
+    """The later of two start-ups, each with one C1 node held low.
+
+    A run whose C1 nodes were never held STARTUP_SPREAD apart, with its own
+    node low, did not start from the latched pair and is refused."""
+    figures = {}
+    for side, sign in STARTUP_SIDES.items():
+        path = os.path.join(folder, f"cbuf_startup_{side}.txt")
+        run = read_finite(path, ["level_p", "level_n", "out_p", "out_n"])
+        if np.max(sign * (run["out_p"] - run["out_n"])) < STARTUP_SPREAD:
+            raise MeasureError(f"{path}: the C1 nodes were never held {STARTUP_SPREAD} V apart "
+                               f"with {side.split('_')[0]} low")
+        final, settle = startup_time(run["time"], run["level_p"], run["level_n"])
+        figures[f"vinp_final_{side}_v"] = final
+        figures[f"settle_{side}_us"] = settle * 1e6
+    figures["settle_us"] = max(figures[f"settle_{side}_us"] for side in STARTUP_SIDES)
+    return figures
 
 
 # ---------------------------------------------------------------------------

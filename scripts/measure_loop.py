@@ -73,9 +73,13 @@ def leak_figures(folder):
 # Overload recovery
 # ---------------------------------------------------------------------------
 
-def recovery_cycles(time, drive, v1, v2, period=CLOCK_PERIOD, settled=SETTLED_CYCLES):
+def recovery(time, drive, v1, v2, period=CLOCK_PERIOD, settled=SETTLED_CYCLES):
     """Whole clock periods after the drive returns from overload until both
-    integrators stay inside their ranges to the end of the run."""
+    integrators stay inside their ranges to the end of the run, and the time
+    from the release to their last excursion.
+
+    One integrator at least must be outside its range in the last period
+    before the release, or the drive did not overload the loop."""
     if np.max(np.abs(drive)) <= FULL_SCALE:
         raise MeasureError("the drive never passes full scale")
     magnitude = np.abs(drive)
@@ -87,19 +91,29 @@ def recovery_cycles(time, drive, v1, v2, period=CLOCK_PERIOD, settled=SETTLED_CY
     periods = int(np.floor((time[-1] - release) / period + 1e-9))
 
     outside = (np.abs(v1) > V1_RANGE) | (np.abs(v2) > V2_RANGE)
-    index = np.floor((time - release) / period + 1e-9).astype(int)
-    late = time > release
-    recovered = 0
-    if np.any(outside & late):
-        recovered = int(np.max(index[outside & late])) + 1
-    if periods - recovered < settled:
+    before = (time > release - period) & (time <= release)
+    if not np.any(outside & before):
+        raise MeasureError("both integrators are inside their ranges when the drive returns")
+    late = outside & (time > release)
+    cycles, seconds = 0, 0.0
+    if np.any(late):
+        seconds = float(np.max(time[late]) - release)
+        cycles = int(np.floor(seconds / period + 1e-9)) + 1
+    if periods - cycles < settled:
         raise MeasureError(f"the integrators are not back in range for the last {settled} cycles")
-    return recovered
+    return cycles, seconds
+
+
+def recovery_cycles(time, drive, v1, v2, period=CLOCK_PERIOD, settled=SETTLED_CYCLES):
+    return recovery(time, drive, v1, v2, period, settled)[0]
 
 
 def overload_figures(folder):
+    """The cycle count is the row's figure. The time to the last excursion
+    changes with mismatch where the count may not."""
     run = read_finite(os.path.join(folder, "overload.txt"), ["drive", "v1", "v2"])
-    return {"recover_cycles": recovery_cycles(run["time"], run["drive"], run["v1"], run["v2"])}
+    cycles, seconds = recovery(run["time"], run["drive"], run["v1"], run["v2"])
+    return {"recover_cycles": cycles, "recover_us": seconds * 1e6}
 
 
 # ---------------------------------------------------------------------------

@@ -150,12 +150,24 @@ def test_recovery_known_cycle():
 @pytest.mark.parametrize("v1_back, v2_back", [(35.6e-6, 28e-6), (28e-6, 35.6e-6)])
 def test_recovery_takes_the_later_integrator(v1_back, v2_back):
     time, drive, v1, v2 = overload_run(v1_back, v2_back)
-    assert measure_loop.recovery_cycles(time, drive, v1, v2) == 12
+    cycles, seconds = measure_loop.recovery(time, drive, v1, v2)
+    assert cycles == 12
+    assert seconds == pytest.approx(11.5942e-6, abs=1e-9)
 
 
-def test_recovery_already_in_range():
-    time, drive, v1, v2 = overload_run(v1_back=0, v2_back=0)
-    assert measure_loop.recovery_cycles(time, drive, v1, v2) == 0
+@pytest.mark.parametrize("v1_back, v2_back", [(0, 0), (20e-6, 22.5e-6)])
+def test_recovery_needs_an_integrator_out_at_release(v1_back, v2_back):
+    # Both back inside a period before the drive returns at 24 us.
+    time, drive, v1, v2 = overload_run(v1_back, v2_back)
+    with pytest.raises(MeasureError):
+        measure_loop.recovery_cycles(time, drive, v1, v2)
+
+
+@pytest.mark.parametrize("v1_back, v2_back", [(20e-6, 30.5e-6), (30.5e-6, 20e-6)])
+def test_recovery_with_one_integrator_out_at_release(v1_back, v2_back):
+    # The one still out at 24 us is back after 6.5 periods.
+    time, drive, v1, v2 = overload_run(v1_back, v2_back)
+    assert measure_loop.recovery_cycles(time, drive, v1, v2) == 7
 
 
 def test_recovery_that_never_settles():
@@ -179,9 +191,13 @@ def test_recovery_needs_an_overload():
 
 
 def test_overload_figures(tmp_path):
+    # The drive falls through 50 mV 4.2 ns before 24 us and v1 is last out
+    # at 30.49 us, on the 10 ns grid.
     time, drive, v1, v2 = overload_run(v1_back=30.5e-6, v2_back=26e-6)
     write_columns(tmp_path / "overload.txt", time, [drive, v1, v2])
-    assert measure_loop.overload_figures(str(tmp_path))["recover_cycles"] == 7
+    figures = measure_loop.overload_figures(str(tmp_path))
+    assert figures["recover_cycles"] == 7
+    assert figures["recover_us"] == pytest.approx(6.4942, abs=0.001)
 
 
 def test_overload_not_finite(tmp_path):

@@ -465,38 +465,96 @@ def test_step_missing_run(tmp_path):
 # ---------------------------------------------------------------------------
 
 STARTUP_TIME = np.arange(0, 30e-6 + 1e-12, 10e-9)
+STARTUP_RELEASE = 5e-6
 
 
-def write_startup(path, level_p, level_n):
+def write_startup(path, level_p, level_n, out_p, out_n):
     with open(path, "w") as handle:
         for row in range(len(STARTUP_TIME)):
-            handle.write(f"{STARTUP_TIME[row]:.10e} {level_p[row]:.10e} "
-                         f"{STARTUP_TIME[row]:.10e} {level_n[row]:.10e}\n")
+            handle.write(" ".join(f"{STARTUP_TIME[row]:.10e} {column[row]:.10e}"
+                                  for column in (level_p, level_n, out_p, out_n)) + "\n")
 
 
 def rising(final, tau):
     return final * (1 - np.exp(-STARTUP_TIME / tau))
 
 
+def held(level, settled=0.87):
+    """A C1 node held at level until the release, then at its working point."""
+    return np.where(STARTUP_TIME < STARTUP_RELEASE, level, settled)
+
+
+def write_startup_side(folder, side, level_p, level_n, spread=True):
+    low, high = (held(0.0), held(1.8)) if spread else (held(0.8), held(0.94))
+    out_p, out_n = (low, high) if side == "outp_low" else (high, low)
+    write_startup(os.path.join(folder, f"cbuf_startup_{side}.txt"), level_p, level_n, out_p, out_n)
+
+
+def imbalanced(tau, final=0.32, level_tau=1e-6):
+    """Input level rising with level_tau and a 50 mV imbalance decaying with tau."""
+    level_p = rising(final, level_tau)
+    return level_p, level_p - 0.05 * np.exp(-STARTUP_TIME / tau)
+
+
 @pytest.mark.parametrize("imbalance_tau, expected_us", [(0.5e-6, 3.912), (2e-6, 7.824)])
 def test_startup_takes_the_later_bound(tmp_path, imbalance_tau, expected_us):
     # The level enters its 2 % band after 1 us ln 50 = 3.912 us, and a
     # 50 mV imbalance decaying with 2 us falls below 1 mV after 7.824 us.
-    level_p = rising(0.32, 1e-6)
-    level_n = level_p - 0.05 * np.exp(-STARTUP_TIME / imbalance_tau)
-    write_startup(tmp_path / "cbuf_startup.txt", level_p, level_n)
+    for side in measure.STARTUP_SIDES:
+        write_startup_side(tmp_path, side, *imbalanced(imbalance_tau))
     figures = measure.startup_figures(str(tmp_path))
     assert figures["settle_us"] == pytest.approx(expected_us, abs=0.011)
-    assert figures["vinp_final_v"] == pytest.approx(0.32, rel=1e-6)
+    assert figures["vinp_final_outp_low_v"] == pytest.approx(0.32, rel=1e-6)
+    assert figures["vinp_final_outn_low_v"] == pytest.approx(0.32, rel=1e-6)
+
+
+@pytest.mark.parametrize("slow_side", ["outp_low", "outn_low"])
+def test_startup_takes_the_later_side(tmp_path, slow_side):
+    # 50 mV decaying with 3 us falls below 1 mV after 11.736 us, with
+    # 0.5 us the level's 3.912 us decides.
+    for side in measure.STARTUP_SIDES:
+        tau = 3e-6 if side == slow_side else 0.5e-6
+        write_startup_side(tmp_path, side, *imbalanced(tau))
+    figures = measure.startup_figures(str(tmp_path))
+    assert figures[f"settle_{slow_side}_us"] == pytest.approx(11.736, abs=0.011)
+    assert figures["settle_us"] == pytest.approx(11.736, abs=0.011)
 
 
 def test_startup_dead_bias(tmp_path):
     level = rising(0.05, 1e-6)
-    write_startup(tmp_path / "cbuf_startup.txt", level, level)
+    for side in measure.STARTUP_SIDES:
+        write_startup_side(tmp_path, side, level, level)
     assert measure.startup_figures(str(tmp_path))["settle_us"] == pytest.approx(30.0)
 
 
-def test_startup_missing_run(tmp_path):
+@pytest.mark.parametrize("close_side", ["outp_low", "outn_low"])
+def test_startup_nodes_not_held_apart(tmp_path, close_side):
+    for side in measure.STARTUP_SIDES:
+        write_startup_side(tmp_path, side, *imbalanced(0.5e-6), spread=side != close_side)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(str(tmp_path))
+
+
+def test_startup_same_node_held_low_twice(tmp_path):
+    write_startup_side(tmp_path, "outp_low", *imbalanced(0.5e-6))
+    os.replace(tmp_path / "cbuf_startup_outp_low.txt", tmp_path / "cbuf_startup_outn_low.txt")
+    write_startup_side(tmp_path, "outp_low", *imbalanced(0.5e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("missing", ["outp_low", "outn_low"])
+def test_startup_missing_side(tmp_path, missing):
+    for side in measure.STARTUP_SIDES:
+        if side != missing:
+            write_startup_side(tmp_path, side, *imbalanced(0.5e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(str(tmp_path))
+
+
+def test_startup_garbled_run(tmp_path):
+    write_startup_side(tmp_path, "outp_low", *imbalanced(0.5e-6))
+    shutil.copy(os.path.join(CASES, "wrdata_garbled.txt"), tmp_path / "cbuf_startup_outn_low.txt")
     with pytest.raises(measure.MeasureError):
         measure.startup_figures(str(tmp_path))
 
