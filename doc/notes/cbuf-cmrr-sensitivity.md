@@ -48,3 +48,5 @@ The CMFB sense pairs (XMS, XMT, XRD) and the replicas of the input common-mode l
 ## What was run
 
 The nominal run and one run for each of the 64 transistors and 9 res_high_po resistors of cbuf_core and cbuf_bias, on ngspice directly with the deck and cells that `signoff sim` wrote for cbuf_cmrr at tt (schematic, sample 1 with the kit's mismatch switched off), and the 30-sample run above. The gate-source runs covered the same transistors. Other corners, the extracted core, the resistor heads and the mismatch of the bias block, gmint and fbdac were not run.
+
+The one-sigma runs were driven by a study script kept outside the project, which reused split and separate of scripts/measure.py. That script has no tests of its own, so the table is a design study and no row rests on it.
