@@ -140,13 +140,16 @@ def run_calibrate(env):
 # agree
 # ---------------------------------------------------------------------------
 
-# The modulator bench's deck without its -50 mV run.
+# The modulator bench's deck without its -50 mV run, solved by KLU. It
+# takes the same time steps as the deck's sparse solver at the same step and
+# tolerances, in about a seventh less time.
 AGREE_EDITS = [(
     "alter vshunt dc=-0.05\n"
     "tran 100n 288.3u 0 20n\n"
     "let v1 = v(xmod.v1p) - v(xmod.v1n)\n"
     "let v2 = v(xmod.v2p) - v(xmod.v2n)\n"
-    "wrdata modulator_neg.txt v(bit) v(vdd) i(vdd) v1 v2\n", "")]
+    "wrdata modulator_neg.txt v(bit) v(vdd) i(vdd) v1 v2\n", ""),
+    ("option reltol=1e-4\n", "option reltol=1e-4\noption klu\n")]
 
 
 def transistor_density(env):

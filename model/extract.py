@@ -26,6 +26,7 @@ from measure_loop import differential_resistance                    # noqa: E402
 
 CLOCK_HZ        = 1e6
 NOISE_COVERAGE  = 0.02      # device shares against the total, before any split
+NOISE_TABLE_TOP = 10e3      # Hz, last point of the model's noise table
 COMP_CYCLES     = 80
 COMP_FIRST_EDGE = 0.25e-6
 COMP_READ_DELAY = 0.7e-6    # after the falling edge, the latch holds
@@ -111,30 +112,123 @@ def run_deck(deck, env, folder_name, edits=()):
 # Blocks
 # ---------------------------------------------------------------------------
 
+# The top level ties ch high and chb low, the phase of the first sweep. The
+# swapped phase serves the hd2 row alone, so the model's run leaves it out.
+LIN_SWAPPED_PHASE = ("alter ech gain=0\n"
+                     "alter echb gain=1\n"
+                     "dc Vshunt -0.06 0.06 5m\n"
+                     "wrdata cbuf_lin_swapped.txt i(Vmeasp) i(Vmeasn)\n")
+
+
 def input_conversion(env):
     """Buffer output current into the C1 pair against shunt voltage."""
-    folder = run_deck("benches/cbuf_lin.sp", env, "cbuf_lin")
+    folder = run_deck("benches/cbuf_lin.sp", env, "cbuf_lin", edits=[(LIN_SWAPPED_PHASE, "")])
     run = read_finite(os.path.join(folder, "cbuf_lin.txt"), ["measp", "measn"])
     current = (run["measn"] - run["measp"]) / 2
     return {"vin_v": run["time"].tolist(), "i_a": current.tolist()}
 
 
-TRIM_SWEEPS = {"full": (0, 63), "middle": (31, 33)}
+TRIM_BITS      = 6
+TRIM_CODES     = 1 << TRIM_BITS
+TRIM_CARRIES   = ((7, 8), (15, 16), (23, 24), (31, 32), (39, 40), (47, 48), (55, 56))
+TRIM_SUM_LIMIT = 0.02       # LSB, largest error of the bit sum at a simulated code
+TRIM_LEVEL     = 0.02       # of vdd, how near its rail a bit line must sit
+
+TRIM_PATHS = {
+    "full":   tuple(sorted({0, TRIM_CODES - 1}
+                           | {1 << bit for bit in range(TRIM_BITS)}
+                           | {code for pair in TRIM_CARRIES for code in pair})),
+    "middle": (31, 32, 33),
+}
+
+
+def trim_path_lines(codes):
+    """Bit-line sources and sweep of the trim_steps deck for a list of codes,
+    one code a volt of node s."""
+    sources = []
+    for bit in range(TRIM_BITS):
+        points = ", ".join(f"{index}, {(code >> bit) & 1}" for index, code in enumerate(codes))
+        sources.append(f"Bt{bit}    t{bit}    0      v = {{vdd}} * pwl(v(s), {points})")
+    sweep = f"dc Vpath 0 {len(codes) - 1} 1"
+    return "\n".join(sources) + "\n", sweep + "\n"
+
+
+def trim_path_edits(codes):
+    """Edits that turn the deck's own path, the full one, into this one."""
+    full = trim_path_lines(TRIM_PATHS["full"])
+    return list(zip(full, trim_path_lines(codes)))
+
+
+def read_trim_path(path, codes):
+    """Differential current into the C1 pair at each code of the path. The
+    code is decoded from the bit lines themselves and must be the path's."""
+    names = ["supply"] + [f"t{bit}" for bit in range(TRIM_BITS)] + ["measp", "measn"]
+    run = read_finite(path, names)
+    if len(run["time"]) != len(codes) or not np.allclose(run["time"], np.arange(len(codes)),
+                                                         rtol=0, atol=1e-6):
+        raise ExtractError(f"{path}: expected the path's {len(codes)} codes in order")
+    currents = {}
+    for index, code in enumerate(codes):
+        supply = run["supply"][index]
+        lines = np.array([run[f"t{bit}"][index] for bit in range(TRIM_BITS)]) / supply
+        high = lines > 0.5
+        if np.any(np.abs(lines - high) > TRIM_LEVEL):
+            raise ExtractError(f"{path}: a bit line sits off its rail at path point {index}")
+        found = int(sum(1 << bit for bit in range(TRIM_BITS) if high[bit]))
+        if found != code:
+            raise ExtractError(f"{path}: code {found} where the path holds {code}")
+        currents[code] = float(run["measn"][index] - run["measp"][index]) / 2
+    return currents
+
+
+def superpose(currents, limit=TRIM_SUM_LIMIT):
+    """Current at every code as code 0 plus the step of each set bit, each
+    bit's step simulated alone. Every other simulated code is compared with
+    the sum, and an error beyond limit (LSB) fails.
+
+    Returns the 64 currents and each compared code's error in LSB."""
+    needed = [0] + [1 << bit for bit in range(TRIM_BITS)]
+    missing = [code for code in needed if code not in currents]
+    if missing:
+        raise ExtractError(f"trim_steps: codes {missing} were not simulated")
+    base = currents[0]
+    steps = [currents[1 << bit] - base for bit in range(TRIM_BITS)]
+    lsb = sum(steps) / (TRIM_CODES - 1)
+    if not lsb > 0:
+        raise ExtractError(f"trim_steps: the trim current does not rise with the code (LSB {lsb:.4g} A)")
+    table = [base + sum(steps[bit] for bit in range(TRIM_BITS) if code >> bit & 1)
+             for code in range(TRIM_CODES)]
+    errors = {code: (current - table[code]) / lsb for code, current in sorted(currents.items())
+              if code not in needed}
+    worst = max(errors.items(), key=lambda item: abs(item[1]), default=(None, 0.0))
+    if abs(worst[1]) > limit:
+        raise ExtractError(f"trim_steps: code {worst[0]} lies {worst[1]:+.4f} LSB from the sum "
+                           f"of its bits, beyond {limit} LSB")
+    return table, errors
 
 
 def trim_steps(env, input_table, sweep="full"):
     """Current added by the trim DAC at each code, against the buffer alone.
-    The middle sweep serves benches that hold the code at 32."""
-    first, last = TRIM_SWEEPS[sweep]
+    The full sweep sums the bits and checks the sum at the carries and at
+    code 63. The middle sweep serves benches that hold the code at 32."""
+    codes = TRIM_PATHS[sweep]
     folder = run_deck("benches/trim_steps.sp", env, f"trim_steps_{sweep}",
-                      edits=[("dc Vcode 0 63 1", f"dc Vcode {first} {last} 1")])
-    run = read_finite(os.path.join(folder, "trim_steps.txt"), ["code", "measp", "measn"])
-    codes = np.arange(first, last + 1)
-    if len(run["code"]) != len(codes) or not np.allclose(run["code"], codes, atol=1e-6):
-        raise ExtractError(f"trim_steps: expected codes {first} to {last} in order")
-    current = (run["measn"] - run["measp"]) / 2
+                      edits=trim_path_edits(codes))
+    currents = read_trim_path(os.path.join(folder, "trim_steps.txt"), codes)
+    if sweep == "full":
+        table, errors = superpose(currents)
+        lines = [f"{code:4d}  {currents[code]:.9e}  {table[code]:.9e}  {error:+.5f}"
+                 for code, error in errors.items()]
+        with open(os.path.join(folder, "superposition.txt"), "w") as handle:
+            handle.write("# code  simulated_a  bit_sum_a  error_lsb\n" + "\n".join(lines) + "\n")
+        worst = max(abs(error) for error in errors.values())
+        print(f"trim_steps: sum of the bits within {worst:.5f} LSB at {len(errors)} codes",
+              file=sys.stderr)
+        codes = range(TRIM_CODES)
+    else:
+        table = [currents[code] for code in codes]
     zero = float(np.interp(0.0, input_table["vin_v"], input_table["i_a"]))
-    return {"code": codes.tolist(), "i_a": (current - zero).tolist()}
+    return {"code": list(codes), "i_a": [current - zero for current in table]}
 
 
 def dac_currents(env):
@@ -281,9 +375,14 @@ def input_noise(env, slope, current):
     if np.any(additive <= 0):
         raise ExtractError("noise: the reference path carries the whole input noise")
     relative = np.sqrt(reference) / gain * slope / current
-    return {"f_hz": vectors["frequency"].tolist(), "v_rthz": additive.tolist(),
-            "dac1_relative_rthz": relative.tolist(),
-            "total_v_rthz": vectors["inoise_spectrum"].tolist()}
+
+    # Keep the model's table to 10 kHz, where the run stopped before it
+    # reached the chopper's harmonics. shaped_noise holds the DAC's table flat
+    # above its last point, so the points above would change the model's noise.
+    kept = vectors["frequency"] <= NOISE_TABLE_TOP * (1 + 1e-9)
+    return {"f_hz": vectors["frequency"][kept].tolist(), "v_rthz": additive[kept].tolist(),
+            "dac1_relative_rthz": relative[kept].tolist(),
+            "total_v_rthz": vectors["inoise_spectrum"][kept].tolist()}
 
 
 # ---------------------------------------------------------------------------

@@ -268,3 +268,21 @@ def test_calibrate_reports_the_worst_of_either_sign():
     residuals = [row[3] for row in rows]
     assert figures["residual_mv"] == pytest.approx(max(abs(value) for value in residuals) * 1e3)
     assert figures["residual_mv"] >= 0
+
+
+# ---------------------------------------------------------------------------
+# SNDR figures
+# ---------------------------------------------------------------------------
+
+def test_quiet_sndr_keeps_the_distortion():
+    """An input table with HD3 of -70 dBc at 50 mV holds the record without
+    noise near 70 dB, while its SNR stays above 90 dB."""
+    data = ideal()
+    slope = (data["input"]["i_a"][-1] - data["input"]["i_a"][0]) / 0.4
+    vin = np.linspace(-0.2, 0.2, 81)
+    cubic = 4 * 10 ** (-70 / 20) / 0.05 ** 2
+    data["input"] = {"vin_v": vin.tolist(), "i_a": (slope * (vin + cubic * vin ** 3)).tolist()}
+    figures, _ = bench.sndr_figures(params.from_dict(data))
+    expected = -10 * np.log10(10 ** (-figures["snr_quiet_db"] / 10) + 1e-7)
+    assert figures["snr_quiet_db"] > 90
+    assert figures["sndr_quiet_db"] == pytest.approx(expected, abs=0.5)
