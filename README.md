@@ -231,7 +231,7 @@ simulates (model/extract.py), as listed below.
 | Term | Block run |
 |---|---|
 | i_in(vin) | cbuf_lin: DC sweep of inp from -60 to +60 mV with inn grounded, outputs held |
-| i_trim(code) | trim_steps: the trim DAC through the buffer at codes 0 to 63 (31 to 33 for sndr and agree) |
+| i_trim(code) | trim_steps: the trim DAC through the buffer at code 0, each bit alone, both codes of every carry and code 63, summed from the bits for every code and checked against the carries within 0.02 LSB (codes 31 to 33 directly for sndr and agree) |
 | i_dac1, i_dac2 | model_dac: fbdac from the bias chain, both levels, nodes at mid-supply |
 | i_gm(v1) | gmint_lin: DC sweep of v1 from -0.5 to +0.5 V, outputs held |
 | V_os,comp | comp_offset: decisions on a -40 to +40 mV ramp at gmint's output common mode |
@@ -377,36 +377,38 @@ shortest bench once, outside sign-off, at the other combinations that the
 supply, temperature and passive ranges allow (signoff/records/crossings.toml):
 ss_cold_rclow (ss, 1.62 V, -40 C, resistors and capacitors low),
 ff_hot_lv_rchigh (ff, 1.62 V, 85 C, high), sf_hot (sf, 1.62 V, 85 C) and
-fs_cold (fs, 1.62 V, -40 C). The comparator has no bench of its own, so the
-whole modulator was run at the two extreme crossings only. The figures of
-that run, on the same revision, with the buffer core and the DAC extracted,
-are listed below.
+fs_cold (fs, 1.62 V, -40 C). The buffer, DAC and gmint benches below were run
+once each on the cascode core (revision 35837d2, buffer core and DAC
+extracted, vc's capacitor then 10 pF), with `signoff sim` on the crossings
+configuration. The start-up at ff_hot_lv_rchigh was run again with the final
+5 pF. The whole modulator was not run at the crossings on this core.
 
 | Figure | ss_cold_rclow | ff_hot_lv_rchigh | sf_hot | fs_cold | Row |
 |---|---|---|---|---|---|
-| rind_ohm | 230 | 337 | 350 | 235 | met |
-| rinc_ohm | 635 k | 925 k | 789 k | 720 k | met |
-| hd2_db | -85.7 | -85.0 | -84.5 | -83.1 | missed at every crossing |
-| hd3_db | -102.3 | -104.1 | -106.3 | -101.8 | met |
-| settle_us (cbuf_startup) | 4.19 | 5.12 | 4.19 | 3.77 | met |
-| pm_deg (cbuf_cmfb) | 72.9 | 71.2 | 72.4 | 70.6 | met |
-| pm_deg (cbuf_icm) | 91.9 | 91.3 | 91.4 | 92.0 | met |
-| peak_db (cbuf_track) | -33.4 | -33.8 | -33.8 | -33.4 | met |
+| rind_ohm | 132 | 497 | 410 | 201 | met |
+| rinc_ohm | 1.61 M | 1.54 M | 1.59 M | 2.73 M | met |
+| hd2_db | -95.6 | -120.3 | -110.4 | -92.5 | met |
+| hd3_db | -101.2 | -97.6 | -98.7 | -107.6 | met |
+| settle_ns (cbuf_step) | 119 | 262 | 228 | 134 | missed at ff_hot_lv_rchigh and sf_hot |
+| settle_us (cbuf_startup) | 8.7 | 13.4 (5 pF) | 18.9 | 7.1 | met |
+| pm_deg (cbuf_cmfb) | 62.0 | 64.3 | 63.2 | 59.4 | met |
+| pm_deg (cbuf_icm) | 84.7 | 85.5 | 85.4 | 77.9 | met |
 | pm_deg (gmint_cmfb) | 54.2 | 68.9 | 68.4 | 55.3 | met |
-| i1_ratio (fbdac_out) | 0.9991 | 0.9974 | 0.9991 | 0.9988 | met |
+| i1_ratio (fbdac_out) | 0.9989 | 0.9976 | 0.9991 | 0.9987 | met |
 | ron_ohm (switch_ron) | 9.14 | 11.69 | 11.47 | 8.24 | met |
-| vos_mv (offset, no mismatch) | 0.265 | 0.260 | 0.263 | 0.261 | met |
-| density_diff (modulator) | 0.500 | 0.500 | | | met |
-| v1_peak_v, v2_peak_v (modulator) | 0.290, 0.448 | 0.184, 0.151 | | | met |
-| power_uw (modulator) | 406 | 292 | | | row at tt only |
+| vos_mv (offset, 30 samples) | -3.0 to +2.2 | -2.7 to +2.2 | -2.8 to +2.2 | -2.9 to +2.2 | met |
+| r1_ohm (leak) | 42.5 M | 215 M | -799 M | 21.7 M | missed at sf_hot |
 
-HD2 misses at every crossing, as at the three 1.62 V sign-off corners other
-than tt and ff_hot, and stands in signoff/pending with the hd2 row.
+The step misses at the two hot crossings with high or typical resistors,
+where the low side of the ±5 uA step keeps the least gm, and leak1 is
+negative at sf_hot as at ff_hot. Both stand in signoff/pending.
 
 ## 8. Mismatch at the extreme corners
 
 `make mismatch` runs the CMRR and offset benches over the same 30 fixed-seed
-samples at tt, ss_cold and ff_hot. The ranges of that run are listed below.
+samples at tt, ss_cold and ff_hot. The ranges below were recorded on the
+first cut of the buffer, before the cascode core, and that run was not
+repeated on the cascode core. The sign-off figures at tt are in section 3.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -429,10 +431,10 @@ full-scale input current, 2.42 uA, because the drawn 20 kOhm resistors are
 side.
 
 `make records` runs the modulator with an ideal fixed 10 uA into ibias in
-place of the tracking reference (signoff/records/fixed_bias.toml), on the same
-revision, with the buffer core and the DAC extracted, and the same modulator
-bench with the tracking reference beside it. The figures of that run are
-listed below.
+place of the tracking reference (signoff/records/fixed_bias.toml), with the
+buffer core and the DAC extracted, and the same modulator bench with the
+tracking reference beside it. The figures below were recorded on the first
+cut of the buffer and were not repeated on the cascode core.
 
 | Corner | Bias | density_pos | density_neg | density_diff | power_uw |
 |---|---|---|---|---|---|
@@ -498,17 +500,20 @@ value or a falling table in a parameter file fails. The noise split is tested
 on a raw file of known shares, and the DAC noise against the signal amplitude.
 
 The loop benches break each loop at a leaf port with a Tian probe:
-cbuf_cmfb in the line from the CMFB amplifier to the trim gates, cbuf_icm in
-both gate lines of MN, and cbuf_track at the follower's gate. The tracking
-loop's gain stays near -33 dB at every frequency, so its row bounds the peak
-gain rather than a phase margin.
+cbuf_cmfb in the line from the CMFB amplifier to the trim gates and cbuf_icm
+in the line from the input common-mode loop's node vc to MC's gates. The CMFB
+loop is nested in the slower input common-mode loop, so its gain rises at low
+frequency and its phase can swing through 180 degrees near its peak, and the
+phase margin is read as a lag of 0 to 360 degrees at the crossover. The
+common-mode tracking loop of the first cut, with its bench and its row
+track_gain, was removed with the fold that it served.
 
 The planted faults below are applied to a copy of the project by
 `signoff run`, and each must turn a passing check into a failing one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/cbuf_uncrossed_gates.patch | the gates of MN taken from their own fold nodes | rind row (R_ind about 5.1 kOhm) |
+| tests/faults/cbuf_uncrossed_gates.patch | the gates of MN taken from their own side's MC source | rind row |
 | tests/faults/fbdac_swapped_steering.patch | d and db swapped on the second steering pair of the drawn DAC | LVS of signoff/fbdac.toml |
 | tests/faults/trimdac_missing_unit.patch | the second unit of trim bit 1 left out of the array | offset_trimmed row of the model (0.53 mV at tt) |
 | tests/faults/calctl_farther_neighbour.patch | the final comparison keeps the neighbour farther from the middle | logic_bench row (22 failures) |
