@@ -38,10 +38,10 @@ Xin   inp inn cal in_p in_n vdd vss tsushuntmod_input
 
 Xbias  vdd vss ibias ib_cbuf ib_gm ib_dac ib_trim bias
 Xtrim  vdd vss ib_trim trim0 trim1 trim2 trim3 trim4 trim5 in_p in_n trimdac
-Xcbuf  vdd vss in_p in_n v1n v1p ib_cbuf ch chb cbuf
-
-* chopper phase, held until the chopper clock is built
-Xtie   vss vss vdd vdd ch chb sky130_fd_sc_hd__conb_1
+* The chopper phase is tied to the rails until the chopper clock is built.
+* A conb tie cell's poly resistors gave .noise a non-finite share in some
+* mismatch samples.
+Xcbuf  vdd vss in_p in_n v1n v1p ib_cbuf vdd vss cbuf
 Xgm    vdd vss v1p v1n v2p v2n ib_gm gmint
 Xcomp  vdd vss v2p v2n clkc q qb comp
 Xdac   vdd vss ib_dac d db v1n v1p v2n v2p fbdac

@@ -41,11 +41,11 @@ def test_agree_keeps_the_step_and_tolerance_of_the_modulator_bench(tmp_path):
 
 
 def test_input_conversion_sweeps_the_phase_of_the_top_level(tmp_path):
-    """The top level ties ch high and chb low, as the first sweep holds them."""
+    """The top level ties ch to vdd and chb to vss, as the first sweep holds them."""
     text = deck(tmp_path, "cbuf_lin", [(extract.LIN_SWAPPED_PHASE, "")])
     with open(os.path.join(ROOT, "cells", "tsushuntmod.spice")) as handle:
-        tie = next(line.split() for line in handle if "conb_1" in line)
-    assert tie[-3:] == ["ch", "chb", "sky130_fd_sc_hd__conb_1"]
+        buffer = next(line.split() for line in handle if line.split()[-1:] == ["cbuf"])
+    assert buffer[-3:] == ["vdd", "vss", "cbuf"]
     assert "Ech    ch    0   vdd 0 1\n" in text and "Echb   chb   0   vdd 0 0\n" in text
     control = text[text.index(".control"):]
     assert control.count("dc Vshunt -0.06 0.06 5m\n") == 1

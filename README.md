@@ -48,8 +48,8 @@ choppers, the replica stacks that set the second cascode gate and the C1
 common mode, the output CMFB, which trims the PMOS sources, the input
 common-mode loop, which moves MC's gates until the trims carry their nominal
 share and so holds MN's current at 7.5 uA, and a clamp on each output node.
-The choppers are in place and held in one phase by a tie cell at the top
-level. The chopper clock is not built yet.
+The choppers are in place and held in one phase, ch tied to vdd and chb to
+vss at the top level. The chopper clock is not built yet.
 
 The buffer departs from the circuit of Safari and Azhari (Section II) in
 three ways. Its -1/gm term comes from crossed NMOS cascodes rather than from
@@ -390,7 +390,7 @@ configuration. The start-up at ff_hot_lv_rchigh was run again with the final
 | hd2_db | -95.6 | -120.3 | -110.4 | -92.5 | met |
 | hd3_db | -101.2 | -97.6 | -98.7 | -107.6 | met |
 | settle_ns (cbuf_step) | 119 | 262 | 228 | 134 | missed at ff_hot_lv_rchigh and sf_hot |
-| settle_us (cbuf_startup) | 8.7 | 13.4 (5 pF) | 18.9 | 7.1 | met |
+| settle_us (cbuf_startup, from balanced C1 nodes) | 8.7 | 13.4 (5 pF) | 18.9 | 7.1 | met |
 | pm_deg (cbuf_cmfb) | 62.0 | 64.3 | 63.2 | 59.4 | met |
 | pm_deg (cbuf_icm) | 84.7 | 85.5 | 85.4 | 77.9 | met |
 | pm_deg (gmint_cmfb) | 54.2 | 68.9 | 68.4 | 55.3 | met |
@@ -508,6 +508,26 @@ phase margin is read as a lag of 0 to 360 degrees at the crossover. The
 common-mode tracking loop of the first cut, with its bench and its row
 track_gain, was removed with the fold that it served.
 
+The overload bench starts with the crossed pair latched, the C1 nodes at
+opposite rails on the side that the +120 mV drive pushes low, and a run in
+which neither integrator is outside its range before the release fails. The
+start-up bench holds one C1 node at vss and the other at vdd through kit
+switches until 5 us, once each way round, and reports the later of the two
+settling times. After the release an ideal current of at most 2.5 uA
+(2.5 uA tanh(v1 / 20 mV)) pulls v1 back in that bench, standing in for the
+loop's DAC, because without the loop the open integrator would hold v1 near
+0.55 V with the low node on its clamp and the inputs 1 mV apart (24 us at
+tt). Both benches also run on two fixed-seed mismatch samples. With the
+clamps XMK1 and XMK2 removed in a copy, the overload stays latched to the end
+of its run (the note on the latched-pair benches).
+
+`make headroom` runs benches/headroom.sp, typed out by scripts/gen_headroom.py,
+on the schematic at the three 1.62 V corners, and scripts/headroom.py prints
+each signal device's smallest Vds - Vdsat. scripts/measure_noise.py turns the
+noise bench's device shares into one figure for each line of the noise
+budget, the buffer's as the chopped estimate at the odd harmonics of
+62.5 kHz weighted 8 / (pi^2 n^2).
+
 The planted faults below are applied to a copy of the project by
 `signoff run`, and each must turn a passing check into a failing one.
 
@@ -551,16 +571,21 @@ holds until the next reset.
 
 ## 13. Open items
 
-The rows below are missed and stand in signoff/pending with their best
-figures. No release is cut while they do.
+The rows and items below are missed or not built and stand in
+signoff/pending with their best figures. No release is cut while they do.
 
-| Row | Best figure | Limit | Reason |
+| Row or item | Best figure | Limit | Reason |
 |---|---|---|---|
-| sndr | 65.6 to 66.2 dB (model, noise an estimate) | 78 dB | buffer and reference noise, design review finding 26 |
-| hd2 (review) | -75.8 dBc at fs_hot | -90 dBc | headroom of the buffer's PMOS stacks at 1.62 V |
-| leak1 (review) | 3.29 MOhm at fs_hot | 10 MOhm | headroom of the output branch at fs, 1.62 V and 85 C |
-| corner crossings, hd2 | -83.1 dBc at fs_cold | -90 dBc | as hd2 |
-| modulator transient time | 715 s of one thread | 4 minutes | the 20 ns step and reltol of 1e-4 that keep the comparator's decisions true |
+| sndr | 69.7 to 70.5 dB (model, noise an estimate) | 78 dB | the chopper does not run yet and the reference of I1 is not filtered |
+| noise_i1 (project) | 168 to 191 nV/rtHz | 25 nV/rtHz | reference of I1 not filtered yet |
+| noise_dacp (project) | 60 to 75 nV/rtHz | 15 nV/rtHz | DAC's PMOS sources not chopped yet |
+| buffer_settle | 220 ns at fs_hot (extracted) | 200 ns | the ±5 uA step leaves 2.5 uA on the low side of MN |
+| leak1 (project) | -302 MOhm at ff_hot (extracted) | +10 MOhm | the crossed cascode at the swing ends, design review finding 32 |
+| headroom at fs_hot | 46 mV (XMD1) and 48 mV (DAC cascode) | 50 mV | the stack's floor and the DAC's top at 1.62 V and 85 C |
+| chopper clock | not built | | ch and chb tied to the rails, next piece of work |
+| corner crossings | step 262 ns, leak1 -799 MOhm, modulator not run | | as buffer_settle and leak1 |
+| modulator transient time | 542 s of one thread | 4 minutes | the 20 ns step and reltol of 1e-4 that keep the comparator's decisions true |
+| CI CPU time | about 226 CPU-minutes (estimate), measured figure below | 150 CPU-minutes | ten modulator and seven overload transients |
 
 ## 14. Files
 
