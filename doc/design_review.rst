@@ -462,9 +462,9 @@ schematic unless the column says otherwise.
 =======
 
 The table below gives the figures that cover the findings, from the `.ci/run`
-in a clean clone on the revision that the datasheet describes. The buffer core
-and the feedback DAC are simulated extracted; the other blocks are simulated
-from their netlists with estimated wire loads.
+in a clean clone on revision 344ccd5. The buffer core and the feedback DAC are
+simulated extracted; the other blocks are simulated from their netlists with
+estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -475,87 +475,90 @@ from their netlists with estimated wire loads.
      - Limit
      - Result
      - Status
-   * - 1
+   * - 1, 33
      - R_ind (cbuf_rin) at shunt common mode -50, 0 and +50 mV
      - 20 to 1000 Ohm
-     - 183 to 388, 184 to 394 and 186 to 402 Ohm
-     - met; R_ind moves by about 2 Ohm across the shunt's range at tt
+     - 214 to 383, 212 to 381 and 208 to 377 Ohm
+     - met; R_ind moves by 3 to 6 Ohm across the shunt's range
    * - 4, 13
      - v1 and v2 peaks of the modulator bench at +-50 mV
      - 0.3 V and 0.6 V differential
-     - 0.185 to 0.250 V and 0.170 to 0.308 V
+     - 0.193 to 0.274 V and 0.174 to 0.355 V
      - met
    * - 6, 10
      - offset, its difference between switch states, switch on-resistance
      - within +-16 mV, within +-20 uV, 15 Ohm or less
-     - -7.8 to +9.9 mV, -1.8 to +2.0 uV, 7.6 to 12.5 Ohm
+     - -2.8 to +2.2 mV, -0.81 to +1.22 uV, 7.6 to 12.5 Ohm
      - met
    * - 7
      - density_diff with IBIAS tracking res_high_po
      - 0.44 to 0.56
-     - 0.496 to 0.508
+     - 0.496 to 0.504
      - met
-   * - 9, 13
-     - cycles to recover after +120 mV (overload bench)
+   * - 9, 13, 36
+     - cycles to recover after +120 mV from the C1 nodes at opposite rails (overload bench), and on two mismatch samples
      - 32 or less
-     - 18 to 29
+     - 1 to 28, and 10 and 11
      - met
    * - 11
      - R_inc, phase margin of the input common-mode loop
      - 10 kOhm or more, 45 deg or more
-     - 661 to 852 kOhm, 91.2 to 92.6 deg
+     - 2.51 to 3.47 MOhm, 76.9 to 79.3 deg
      - met
    * - 15, 17, 19
      - cmrr_db over 30 samples
      - 45 dB or more
-     - 50.9 to 86.0 dB
+     - 55.2 to 84.6 dB
      - met
-   * - 16, 20, 21, 24
-     - HD2 and HD3 of cbuf_lin at 50 mV
+   * - 16, 20, 21, 24, 30
+     - HD2 and HD3 of cbuf_lin at 50 mV, both chopper phases
      - -90 dBc or less
-     - HD2 -92.2 to -75.8 dBc, HD3 -124.4 to -93.6 dBc
-     - HD2 missed at ss_cold, sf_cold and fs_hot (pending); HD3 met
-   * - 22
-     - shunt_cmr_db, asym_s over 30 samples
-     - none
-     - 73.2 to 109.4 dB, 6.8 nS to 0.56 uS
-     - reported
+     - HD2 -133.0 to -98.4 dBc, HD3 -121.9 to -99.8 dBc
+     - met
    * - 23
-     - phase margin of the buffer's output CMFB loop
+     - phase margin of the output CMFB loop
      - 45 deg or more
-     - 64.1 to 78.0 deg
+     - 53.6 to 65.5 deg
      - met
-   * - 25
-     - peak gain of the tracking loop
-     - -10 dB or less
-     - -33.7 to -33.5 dB
-     - met
-   * - 7
-     - differential resistance of the C1 and C2 nodes (leak bench)
+   * - 7, 32
+     - differential resistance of the C1 and C2 nodes with its sign (leak bench)
      - 10 MOhm and 5.3 MOhm or more
-     - 3.29 to 41.1 MOhm and 5.48 to 62.3 MOhm
-     - leak1 missed at fs_hot (pending); leak2 met
+     - -302 to +190 MOhm and 5.48 to 66.9 MOhm
+     - leak1 negative at ff_hot (pending); leak2 met
+   * - 36
+     - start-up from the C1 nodes at opposite rails, and on two mismatch samples
+     - 20 us or less
+     - 11.5 to 16.8 us, and 16.6 and 16.8 us
+     - met
+   * - 27
+     - noise_core_nv, chopped estimate
+     - 50 nV/rtHz or less
+     - 24.9 to 32.9 nV/rtHz
+     - met
+   * - 29, 31
+     - noise_dacp_nv and noise_i1_nv
+     - 15 and 25 nV/rtHz or less
+     - 60.0 to 75.3 and 168 to 191 nV/rtHz
+     - missed (pending, next piece of work)
    * - 3, 12, 14, C2
-     - residual_mv of the calibrate bench over the span, at the corners and
-       over 30 mismatch samples at tt
+     - residual_mv of the calibrate bench over the span, at the corners and over 30 mismatch samples at tt
      - 0.4 mV or less
-     - 0.259 to 0.266 mV, and 0.236 to 0.297 mV
+     - 0.259 to 0.266 mV, and 0.235 to 0.293 mV
      - met
    * - 3, 12
-     - failures of the calctl testbench over the same offsets at gains 0.88
-       and 1.12, unknown outputs after reset
+     - failures of the calctl testbench over the same offsets at gains 0.88 and 1.12, unknown outputs after reset
      - 0 and 0
      - 0 and 0
      - met
    * - 2, 5, 21, 26
-     - sndr_db of the model at -6 dBFS, and the same record without noise
+     - sndr_db of the model at -6 dBFS, and the same record without noise, distortion included
      - 78 dB or more
-     - 65.6 to 66.2 dB, and 91.6 to 93.9 dB
+     - 69.7 to 70.5 dB, and 90.8 to 92.3 dB
      - sndr missed at every corner (pending)
    * - C2
      - density_error of the agree bench
      - 0.02 or less
-     - 0 to 0.0117
+     - 0 to 0.0078
      - met
    * - 39
      - setup and hold slack of the routed calctl, worst of slow and fast

@@ -97,58 +97,63 @@ drives trim and cal. Its ports are listed below.
 
 Every figure in the table below comes from one `.ci/run` in a clean clone
 with an empty HOME, which ran `signoff run` on signoff/tsushuntmod.toml,
-signoff/cbuf_core.toml and signoff/fbdac.toml on revision 5f17d6e (the later
-commits change only documents and the wording of pending reasons).
-The model rows fit the model at each corner from block runs of the same
-netlists, and the logic rows come from Icarus and the routed block. The buffer
-core and the feedback DAC are simulated extracted from the GDS that the same
-run built, with their wiring capacitance. The other blocks (bias, cbuf_bias,
-gmint, comp, trimdac, the input switches and the standard cells) are simulated
-from their SPICE netlists with estimated wire loads, so signoff reports every
-modulator row, model rows included, as met or missed on the schematic. Rows with a corner range hold at the
-five corners tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
-ff_hot (ff, 1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs,
-1.62 V, 85 C). Mismatch rows use 30 fixed-seed samples at tt.
+signoff/cbuf_core.toml and signoff/fbdac.toml on revision 344ccd5. The model
+rows fit the model at each corner from block runs of the same netlists, and
+the logic rows come from Icarus and the routed block. The buffer core and the
+feedback DAC are simulated extracted from the GDS that the same run built,
+with their wiring capacitance. The other blocks (bias, cbuf_bias, gmint, comp,
+trimdac, the input switches and the standard cells) are simulated from their
+SPICE netlists with estimated wire loads, so signoff reports every modulator
+row, model rows included, as met or missed on the schematic. Rows with a
+corner range hold at the five corners tt, ss_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, low), sf_cold (sf,
+1.62 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). Mismatch rows use 30
+fixed-seed samples at tt, and the latched-pair rows two.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| density_diff | 0.44 to 0.56 | 0.496 to 0.508 | five corners | extracted core and DAC | met |
-| function_typ | 0.44 to 0.56 | 0.496 (0.750 and 0.254) | tt | extracted core and DAC | met |
-| power | 400 uW or less | 383 uW | tt | extracted core and DAC | met |
-| rind | 20 to 1000 Ohm | 184 to 394 Ohm | five corners | extracted core | met |
-| rind_stretch | 250 Ohm or less | 184 to 394 Ohm | five corners | extracted core | missed at four corners (stretch) |
-| cmrr | 45 dB or more | 50.9 to 86.0 dB | tt, 30 samples | extracted core | met |
-| offset_untrimmed | -16 to +16 mV | -7.8 to +9.9 mV | tt, 30 samples | extracted core and DAC | met |
+| density_diff | 0.44 to 0.56 | 0.496 to 0.504 | five corners | extracted core and DAC | met |
+| function_typ | 0.44 to 0.56 | 0.496 (0.754 and 0.258) | tt | extracted core and DAC | met |
+| power | 400 uW or less | 257 uW | tt | extracted core and DAC | met |
+| rind | 20 to 1000 Ohm | 212 to 381 Ohm | five corners | extracted core | met |
+| rind_stretch | 250 Ohm or less | 212 to 381 Ohm | five corners | extracted core | missed at four corners (stretch) |
+| cmrr | 45 dB or more | 55.2 to 84.6 dB | tt, 30 samples | extracted core | met |
+| offset_untrimmed | -16 to +16 mV | -2.8 to +2.2 mV | tt, 30 samples | extracted core and DAC | met |
 | offset_trimmed | 0.4 mV or less | 0.259 to 0.266 mV | five corners, 17 offsets | model, trim DAC from its own run | met |
-| offset_trimmed_mismatch (project) | 0.4 mV or less | 0.236 to 0.297 mV | tt, 30 samples | model fitted to each sample | met |
-| sndr | 78 dB or more | 65.6 to 66.2 dB | five corners | model, noise an estimate from .noise | missed by 12 dB, pending |
-| sndr_stretch | 86 dB or more | 65.6 to 66.2 dB | five corners | model, noise an estimate | missed (stretch) |
-| buffer_settle | 200 ns or less | 105.6 to 121.6 ns | five corners | extracted core | met |
-| buffer_overshoot | 25 % or less | 0.011 to 0.014 % | five corners | extracted core | met |
-| buffer_cmfb_pm | 45 deg or more | 64.1 to 78.0 deg | five corners | extracted core | met |
-| buffer_icm_pm | 45 deg or more | 91.2 to 92.6 deg | five corners | extracted core | met |
+| offset_trimmed_mismatch (project) | 0.4 mV or less | 0.235 to 0.293 mV | tt, 30 samples | model fitted to each sample | met |
+| sndr | 78 dB or more | 69.7 to 70.5 dB | five corners | model, noise an estimate from .noise | missed by 8 dB, pending |
+| sndr_stretch | 86 dB or more | 69.7 to 70.5 dB | five corners | model, noise an estimate | missed (stretch) |
+| buffer_settle | 200 ns or less | 138 to 220 ns | five corners | extracted core | missed at fs_hot, pending |
+| buffer_overshoot | 25 % or less | 0.11 to 0.61 % | five corners | extracted core | met |
+| buffer_cmfb_pm | 45 deg or more | 53.6 to 65.5 deg | five corners | extracted core | met |
+| buffer_icm_pm | 45 deg or more | 76.9 to 79.3 deg | five corners | extracted core | met |
 | gmint_cmfb_pm | 45 deg or more | 55.4 to 67.9 deg | five corners | schematic gmint, extracted DAC | met |
-| buffer_startup | 20 us or less | 3.90 to 5.08 us | five corners | extracted core | met |
-| model_agreement | 0.02 or less | 0 to 0.0117 | five corners | model against extracted core and DAC | met |
+| buffer_startup | 20 us or less | 11.5 to 16.8 us | five corners, C1 nodes at opposite rails | extracted core | met |
+| buffer_startup_mismatch (project) | 20 us or less | 16.6 and 16.8 us | tt, 2 samples | extracted core | met |
+| model_agreement | 0.02 or less | 0 to 0.0078 | five corners | model against extracted core and DAC | met |
 | logic_bench | 0 failures | 0 | RTL | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
 | logic_setup_slack | 0 ns or more | 471.8 ns | slow and fast Liberty, 5 % derate | routed calctl | met |
 | logic_hold_slack | 0 ns or more | 0.186 ns | slow and fast Liberty, 5 % derate | routed calctl | met |
 | logic_route | 0 violations | 0 | | routed calctl | met |
-| rind_cm_neg (review) | 20 to 1000 Ohm | 183 to 388 Ohm | five corners | extracted core | met |
-| rind_cm_pos (review) | 20 to 1000 Ohm | 186 to 402 Ohm | five corners | extracted core | met |
-| rinc (review) | 10 kOhm or more | 661 to 852 kOhm | five corners | extracted core | met |
-| hd2 (review) | -90 dBc or less | -92.2 to -75.8 dBc | five corners | extracted core | met at tt (-90.3) and ff_hot, missed at ss_cold (-84.6), sf_cold (-87.1) and fs_hot (-75.8), pending |
-| hd3 (review) | -90 dBc or less | -124.4 to -93.6 dBc | five corners | extracted core | met |
-| track_gain (review) | -10 dB or less | -33.7 to -33.5 dB | five corners | extracted core | met |
-| v1_range (review) | 0.3 V or less | 0.185 to 0.250 V | five corners | extracted core and DAC | met |
-| v2_range (review) | 0.6 V or less | 0.170 to 0.308 V | five corners | extracted core and DAC | met |
-| leak1 (review) | 10 MOhm or more | 3.29 to 41.1 MOhm | five corners | extracted core and DAC | missed at fs_hot (3.29), pending |
-| leak2 (review) | 5.3 MOhm or more | 5.48 to 62.3 MOhm | five corners | extracted core and DAC | met |
-| recover (review) | 32 cycles or less | 18 to 29 cycles | five corners | extracted core and DAC | met |
-| switch_ron (review) | 15 Ohm or less | 7.6 to 12.5 Ohm | five corners | schematic | met |
-| offset_switch (review) | -20 to +20 uV | -1.8 to +2.0 uV | tt, 30 samples | extracted core and DAC | met |
-| core_gain (cbuf_core alone) | 0.985 to 1.015 | 0.9998 to 1.0001 | five corners | extracted core | met |
+| rind_cm_neg (project) | 20 to 1000 Ohm | 214 to 383 Ohm | five corners | extracted core | met |
+| rind_cm_pos (project) | 20 to 1000 Ohm | 208 to 377 Ohm | five corners | extracted core | met |
+| rinc (project) | 10 kOhm or more | 2.51 to 3.47 MOhm | five corners | extracted core | met |
+| hd2 (project) | -90 dBc or less | -133.0 to -98.4 dBc | five corners, both chopper phases | extracted core | met |
+| hd3 (project) | -90 dBc or less | -121.9 to -99.8 dBc | five corners, both chopper phases | extracted core | met |
+| v1_range (project) | 0.3 V or less | 0.193 to 0.274 V | five corners | extracted core and DAC | met |
+| v2_range (project) | 0.6 V or less | 0.174 to 0.355 V | five corners | extracted core and DAC | met |
+| leak1 (project) | 10 MOhm or more | -302 MOhm to 190 MOhm | five corners | extracted core and DAC | missed at ff_hot (negative), pending |
+| leak2 (project) | 5.3 MOhm or more | 5.48 to 66.9 MOhm | five corners | extracted core and DAC | met |
+| recover (project) | 32 cycles or less | 1 to 28 cycles | five corners, C1 nodes at opposite rails | extracted core and DAC | met |
+| recover_mismatch (project) | 32 cycles or less | 10 and 11 cycles | tt, 2 samples | extracted core and DAC | met |
+| switch_ron (project) | 15 Ohm or less | 7.6 to 12.5 Ohm | five corners | schematic | met |
+| offset_switch (project) | -20 to +20 uV | -0.81 to +1.22 uV | tt, 30 samples | extracted core and DAC | met |
+| noise_core (project) | 50 nV/rtHz or less | 24.9 to 32.9 nV/rtHz | five corners | extracted core, chopped estimate from .noise | met |
+| noise_i1 (project) | 25 nV/rtHz or less | 168 to 191 nV/rtHz | five corners | estimate from .noise | missed, pending |
+| noise_dacp (project) | 15 nV/rtHz or less | 60.0 to 75.3 nV/rtHz | five corners | extracted DAC, estimate from .noise | missed, pending |
+| noise_rest (project) | 15 nV/rtHz or less | 6.6 to 7.4 nV/rtHz | five corners | estimate from .noise | met |
+| core_gain (cbuf_core alone) | 0.985 to 1.015 | 0.999999 to 1.0 | five corners | extracted core | met |
 | dac_ratio (fbdac alone) | 0.98 to 1.02 | 0.990 to 1.001 | five corners | extracted DAC | met |
 
 cmrr_db solves a differential and a common-mode current drive together for
@@ -156,29 +161,27 @@ the gains on the differential and common-mode parts of the pin currents,
 split as in Safari and Azhari (Section IV), so the mismatch of the kit's input
 resistors is not counted as conversion. The same bench prints two figures
 without a limit. The buffer's input asymmetry (asym_s, the difference of the
-two pins' admittances to a common-mode pin voltage) reads 6.8 nS to 0.56 uS
+two pins' admittances to a common-mode pin voltage) reads 2.1 nS to 53 nS
 over the samples. The rejection of a shunt common-mode voltage at 1 kHz,
-referred to the input with the kit resistors included, reads 73.2 to 109.4 dB
-(shunt_cmr_db), which is what a coulomb counter sees. A one-sigma sensitivity
-run puts the RSS of b/a at 0.0010, led by MP, MF, MQ and MO (the note on the
-buffer's CMRR); that run predates the degenerated sense pairs of the output
-common-mode loop, whose devices it does not include.
+referred to the input with the kit resistors included, reads 85.5 to 105.3 dB
+(shunt_cmr_db), which is what a coulomb counter sees. A one-sigma run, one
+device at a time, puts the RSS of b/a at 0.00110 against the 0.003 budget,
+93 % of it from the CMFB trims XMR1 and XMR2 (the note on the CMRR
+sensitivity, tt, schematic).
 
-The cbuf_lin bench sweeps inp from -60 to +60 mV in 5 mV steps with inn
-grounded and the buffer's outputs held, and takes HD2 and HD3 at 50 mV from a
-fifth-order fit. HD2 misses at ss_cold, sf_cold and fs_hot, by up to 14 dB
-at fs_hot, where the buffer's PMOS stacks run out of headroom at 1.62 V (the
-note on HD2).
+The cbuf_lin bench sweeps the shunt from -60 to +60 mV in 5 mV steps with
+inn grounded, through Sp, Sn and the input chopper, once in each chopper
+phase, with v1 held where the loop holds its mean (1.82 V a volt of shunt),
+and takes HD2 and HD3 at 50 mV from a fifth-order fit of each sweep. The
+worse phase is reported. Without mismatch the two phases give the same
+sweep.
 
 The leak bench holds each integrator's differential voltage at its range end
 and at zero with servos that are open at the measured frequencies, injects a
-differential current, and reads the resistance at 1 Hz. leak1 misses at
-fs_hot alone (3.29 MOhm, 41.1 MOhm at tt): at fs, 1.62 V and 85 C the output
-branch has about 0.52 V between node common and the output sources' headroom,
-and the 0.3 V swing leaves 0.22 V for the saturation margins of four devices.
-Three recorded attempts are in the note on the leak at the swing ends; the
-third reached 8.4 MOhm on the schematic for 8.7 dB of HD2 at tt and was not
-kept.
+differential current, and reads the resistance at 1 Hz with its sign. leak1
+is negative at ff_hot (-302 MOhm): at the swing ends the crossed cascode
+returns a move of a C1 node as a current of the opposite sign (design review
+finding 32, the note on the crossed cascode's leak, four recorded attempts).
 
 The modulator bench holds inn at ground, puts +50 mV and then -50 mV on inp,
 holds the trim code at 32 and cal low, and counts the ones of cycles 32 to
@@ -190,25 +193,24 @@ the same run are listed below.
 
 | Corner | density_pos | density_neg | density_diff | power_uw | v1_peak_v | v2_peak_v |
 |---|---|---|---|---|---|---|
-| tt | 0.750 | 0.254 | 0.496 | 383 | 0.218 | 0.226 |
-| ss_cold | 0.758 | 0.250 | 0.508 | 306 | 0.185 | 0.170 |
-| ff_hot | 0.750 | 0.254 | 0.496 | 483 | 0.250 | 0.308 |
-| sf_cold | 0.750 | 0.250 | 0.500 | 342 | 0.214 | 0.232 |
-| fs_hot | 0.750 | 0.250 | 0.500 | 337 | 0.211 | 0.206 |
+| tt | 0.754 | 0.258 | 0.496 | 257 | 0.214 | 0.221 |
+| ss_cold | 0.754 | 0.254 | 0.500 | 210 | 0.193 | 0.174 |
+| ff_hot | 0.754 | 0.250 | 0.504 | 320 | 0.274 | 0.355 |
+| sf_cold | 0.758 | 0.254 | 0.504 | 236 | 0.219 | 0.229 |
+| fs_hot | 0.750 | 0.246 | 0.504 | 224 | 0.211 | 0.207 |
 
-The whole `.ci/run` took 52.8 minutes on eight cores, against the 30 minutes
-that the plan aims at: 48 minutes for the rows of signoff/tsushuntmod.toml
-and 3.9 minutes for its three planted faults. Fifteen 288-cycle modulator
-transients (two a corner in the modulator bench, one in the agree bench) took
-7 to 26 minutes each, the longest while every core was busy (from the times
-of the run's files). One such transient took 715 s of one thread at tt
-(ngspice's rusage, in a separate `signoff sim` run with other simulations
-beside it, on the revision before the output common-mode loop was
-degenerated), three times the
-4 minutes of the plan's budget. That budget stands in signoff/pending. Every
-block bench took 30 s or less at one corner, the 90-cycle overload transient
-about 5 minutes, and each calibrate run, with its 64-code trim sweep, about 2
-minutes.
+The whole `.ci/run` took 29.4 minutes of wall time on eight cores and printed
+ci cpu = 216.2 minutes (bash's times after `make test`, every waited-for process
+counted), against the 150 CPU-minutes that the landing limit on two cores
+needs and the 30 minutes of wall time that the plan aims at. Both stand in
+signoff/pending. One 288-cycle modulator transient took 542 s of one thread at
+tt with the buffer core and the DAC extracted (a modulator_dc run under
+/usr/bin/time, with other simulations beside it), against 715 s for the
+first cut and the 4 minutes of the plan's budget. The cascode core's netlist
+has more equations than the fold's (4,710 against 4,530), so each transient
+step costs a little more. The trim DAC is now simulated at 19 codes instead
+of 64 (the note on the trim steps' run time), and the agree transient is
+solved by KLU at the same step and tolerances.
 
 ## 4. Model and noise
 
@@ -251,26 +253,27 @@ without noise, so the noise alone follows from the two. The figures of the
 sign-off run are listed below (model, buffer core and DAC extracted, noise an
 estimate).
 
-| Corner | sndr_db | hd2_db | hd3_db | noise alone | noise density in band | without noise |
+| Corner | sndr_db | hd2_db | hd3_db | noise alone | noise density in band | without noise, with distortion |
 |---|---|---|---|---|---|---|
-| tt | 65.8 | -80.9 | -76.6 | 66.0 dB | 325 nV/rtHz | 92.3 dB |
-| ss_cold | 65.6 | -78.8 | -75.8 | 65.8 dB | 332 nV/rtHz | 91.6 dB |
-| ff_hot | 66.2 | -80.3 | -76.7 | 66.3 dB | 319 nV/rtHz | 93.9 dB |
-| sf_cold | 66.2 | -82.0 | -77.1 | 66.2 dB | 317 nV/rtHz | 91.9 dB |
-| fs_hot | 65.6 | -73.5 | -76.2 | 66.6 dB | 327 nV/rtHz | 92.5 dB |
+| tt | 70.3 | -85.1 | -79.4 | 70.2 dB | 87.4 nV/rtHz | 92.1 dB |
+| ss_cold | 69.7 | -85.0 | -81.2 | 69.3 dB | 91.5 nV/rtHz | 91.0 dB |
+| ff_hot | 70.5 | -87.5 | -83.0 | 70.1 dB | 84.0 nV/rtHz | 92.3 dB |
+| sf_cold | 69.7 | -85.7 | -81.2 | 69.5 dB | 88.9 nV/rtHz | 91.4 dB |
+| fs_hot | 70.2 | -87.5 | -80.0 | 70.0 dB | 85.0 nV/rtHz | 90.8 dB |
 
 HD2 and HD3 of a noisy record are the whole power in their bins, so where
 they lie near the noise floor they read that floor. The noise density is the
-share outside the reference of I1, averaged over the band.
+share outside the reference of I1, averaged over the band. The last column
+(sndr_quiet_db) is the SNDR of the same record without noise, harmonics
+included.
 
-The SNDR misses the 78 dB row by about 12 dB at every corner. The noise
-budget left out the buffer's folded diodes MF and output mirrors MO, which
-carry the signal at gm/I near 20 /V, and the flicker noise of the reference
-of I1 (the note on modulator noise, design review finding 26). Three
-attempts on the schematics reached 70.1 dB at tt. The buffer's white floor
-alone limits the SNR to 75 dB, so the row needs a change of the buffer's
-architecture. Without the noise the loop reads 91.6 to 93.9 dB, so the loop
-filter, the leaks and the distortion of the model are not the limit.
+The SNDR misses the 78 dB row by about 8 dB at every corner. The model still
+applies the buffer's noise as the unchopped .noise density (the core alone
+reads 44.4 to 52.2 nV/rtHz unchopped and 24.9 to 32.9 nV/rtHz as the
+chopped estimate), because the chopper does not run yet, and the reference of I1
+(168 to 191 nV/rtHz, noise_i1) is not filtered yet. Both are the next piece
+of work. Without noise the record reads 90.8 to 92.3 dB with its distortion,
+so the loop, the leaks and the distortion of the model are not the limit.
 
 The agree bench runs the modulator deck at +50 mV (its -50 mV run left out)
 and the model fitted at the same corner, and counts cycles 32 to 287 in both.
@@ -278,14 +281,14 @@ density_error is the absolute difference of the two densities.
 
 | Corner | transistors | model | density_error |
 |---|---|---|---|
-| tt | 0.7500 | 0.7500 | 0 |
-| ss_cold | 0.7578 | 0.7461 | 0.0117 |
-| ff_hot | 0.7500 | 0.7500 | 0 |
-| sf_cold | 0.7500 | 0.7539 | 0.0039 |
+| tt | 0.7539 | 0.7500 | 0.0039 |
+| ss_cold | 0.7539 | 0.7500 | 0.0039 |
+| ff_hot | 0.7539 | 0.7500 | 0.0039 |
+| sf_cold | 0.7578 | 0.7500 | 0.0078 |
 | fs_hot | 0.7500 | 0.7500 | 0 |
 
 One count of 256 is 0.0039, so the model and the transistors differ by at
-most three counts.
+most two counts.
 
 ## 5. Calibration
 
@@ -310,16 +313,16 @@ sign-off run are listed below.
 
 | Corner or run | residual_mv | trim LSB | worst DNL |
 |---|---|---|---|
-| tt | 0.263 | 0.528 mV | -0.003 LSB |
-| ss_cold | 0.266 | 0.530 mV | -0.004 LSB |
-| ff_hot | 0.262 | 0.524 mV | -0.003 LSB |
+| tt | 0.264 | 0.529 mV | -0.003 LSB |
+| ss_cold | 0.264 | 0.531 mV | -0.004 LSB |
+| ff_hot | 0.262 | 0.525 mV | -0.002 LSB |
 | sf_cold | 0.266 | 0.534 mV | -0.004 LSB |
-| fs_hot | 0.259 | 0.519 mV | -0.003 LSB |
-| tt, 30 mismatch samples | 0.236 to 0.297 | 0.505 to 0.562 mV | -0.130 to +0.115 LSB |
+| fs_hot | 0.259 | 0.520 mV | -0.003 LSB |
+| tt, 30 mismatch samples | 0.235 to 0.293 | 0.510 to 0.554 mV | -0.130 to +0.115 LSB |
 
 The residual of about 0.26 mV at the corners is half the LSB at an offset
 that lies on a code boundary. The circuit's own offset in the mismatch
-samples was -7.9 to +10.1 mV, and every sample still swept the whole span.
+samples was -1.2 to +1.5 mV, and every sample still swept the whole span.
 
 The Icarus testbench of calctl (benches/logic/calctl_tb.sv) runs the RTL
 against a behavioural modulator whose density follows the offset and the
@@ -585,7 +588,7 @@ signoff/pending with their best figures. No release is cut while they do.
 | chopper clock | not built | | ch and chb tied to the rails, next piece of work |
 | corner crossings | step 262 ns, leak1 -799 MOhm, modulator not run | | as buffer_settle and leak1 |
 | modulator transient time | 542 s of one thread | 4 minutes | the 20 ns step and reltol of 1e-4 that keep the comparator's decisions true |
-| CI CPU time | about 226 CPU-minutes (estimate), measured figure below | 150 CPU-minutes | ten modulator and seven overload transients |
+| CI CPU time | 216.2 CPU-minutes (29.4 minutes of wall time on eight cores) | 150 CPU-minutes | ten modulator and seven overload transients |
 
 ## 14. Files
 
