@@ -351,12 +351,15 @@ Each curve below is written by scripts/plots.py from the files of the run
 that it names.
 
 The output spectrum at -6 dBFS at tt and at the corner of lowest SNDR is
-shown below (model, `make model`, noise an estimate from .noise).
+shown below (model, noise an estimate from .noise). It was written from the
+sndr bench's runs of the sign-off run of 344ccd5, the bench that `make model`
+runs, and sndr.txt was written from the same runs by model/report.py.
 
 ![output spectrum](doc/spectrum.png)
 
-SNDR against the input amplitude at the same two corners is shown below
-(model, `make model`, noise an estimate).
+SNDR against the input amplitude is shown below (model, `make model`, noise
+an estimate). This curve and the next were made on the first cut of the
+buffer and were not remade on the cascode core.
 
 ![SNDR against amplitude](doc/sndr_amplitude.png)
 
@@ -367,8 +370,8 @@ same corner, is shown below.
 ![ones density against DC input](doc/density_dc.png)
 
 R_ind over the corners and the current CMRR over the 30 mismatch samples at
-tt, from the sign-off run of the results table (extracted core), are shown
-below.
+tt, from the sign-off run of the results table (344ccd5, extracted core), are
+shown below.
 
 ![R_ind and CMRR](doc/rind_cmrr.png)
 
