@@ -45,14 +45,14 @@ XPC    vcp     vcp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=7.5   l=16   a
 * common mode moves the pins and the loop moves vc with them.
 XPD    vd      ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58    $ 2.5 uA, a quarter of the reference
 XMDD   vd      vd      yd      vss  sky130_fd_pr__nfet_01v8_lvt w=50    l=3    ad=14.5    as=14.5    pd=100.58  ps=100.58   $ MD at 2.5 uA
-XRY    yd      xd      vss  sky130_fd_pr__res_high_po w=0.35 l=35.0                                              $ 0.11 V of Vds for MC
+XRY    yd      xd      vss  sky130_fd_pr__res_high_po w=0.35 l=35.0                                              $ 0.10 V of Vds for MC
 XMCD   vdd     vc      xd      xd   sky130_fd_pr__nfet_01v8_lvt w=133.3 l=0.5  ad=38.66   as=38.66   pd=267.2   ps=267.2     $ MC at 2.5 uA, follower
 XNSa   xd      vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=10    l=4    ad=2.9     as=2.9     pd=20.58   ps=20.58    $ 5 uA, half of it from XPD
 XNSb   xd      vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=10    l=4    ad=2.9     as=2.9     pd=20.58   ps=20.58
 
 * common-mode reference
 XPA    vref    ib      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=16   ad=2.9     as=2.9     pd=20.58   ps=20.58    $ 2.5 uA
-XRT    vref    xa      vss  sky130_fd_pr__res_high_po w=0.35 l=165.9                                             $ 0.42 V, half the node swing above the cascodes' floor
+XRT    vref    xa      vss  sky130_fd_pr__res_high_po w=0.35 l=165.9                                             $ 0.40 V, half the node swing above the cascodes' floor
 XMNA   xa      xa      sa      sa   sky130_fd_pr__nfet_01v8_lvt w=533.3 l=0.5  ad=154.7   as=154.7   pd=1067.2  ps=1067.2    $ MN at 2.5 uA
 XRA    sa      vss     vss  sky130_fd_pr__res_high_po w=0.35 l=56.5                                              $ I_MN R_in at 2.5 uA
 

@@ -20,7 +20,7 @@ XMN2a  xn      gate2   s2      s2   sky130_fd_pr__nfet_01v8_lvt w=800   l=0.5  a
 XMN2b  xn      gate2   s2      s2   sky130_fd_pr__nfet_01v8_lvt w=800   l=0.5  ad=116     as=116     pd=812     ps=812   
 
 * crossed cascodes, matched to MN, isolated p-wells
-XMC1   yp      vc      xp      xp   sky130_fd_pr__nfet_01v8_lvt w=400   l=0.5  ad=58      as=58      pd=406     ps=406      $ MN's current in weak inversion, so 1/gm_c = 1/gm_n; half MN's width for a fast crossed node
+XMC1   yp      vc      xp      xp   sky130_fd_pr__nfet_01v8_lvt w=400   l=0.5  ad=58      as=58      pd=406     ps=406      $ MN's current at half its width for a fast crossed node; 1/gm_c exceeds 1/gm_n by 120 to 260 Ohm
 XMC2   yn      vc      xn      xn   sky130_fd_pr__nfet_01v8_lvt w=400   l=0.5  ad=58      as=58      pd=406     ps=406   
 
 * second cascodes

@@ -12,27 +12,28 @@ The second cascode gate vd comes from a follower of vc (XMCD), so MC keeps its V
 
 ## Headroom table
 
-`make headroom` runs benches/headroom.sp on the schematic at the three 1.62 V corners with the shunt at -60 and +60 mV, v1 at -0.3, 0 and +0.3 V (each C1 node at both ends of its range) and the bit at both levels, and scripts/headroom.py prints each device's smallest Vds - Vdsat over the cases in which it carries current. The figures below are from that run of the final netlists (schematic, mV).
+`make headroom` runs benches/headroom.sp on the schematic at the three 1.62 V corners with the shunt at -60 and +60 mV, v1 at -0.3, 0 and +0.3 V (each C1 node at both ends of its range) and the bit at both levels, and scripts/headroom.py prints each device's smallest Vds - Vdsat over the cases in which it carries current. The figures below are from that run of the final netlists on revision ac02e47 (schematic, sign-off corner headers with the resistors at each corner's own value, mV).
 
 | Device | ss_cold | sf_cold | fs_hot |
 |---|---|---|---|
-| XMN1a, XMN1b, XMN2a, XMN2b | 378 | 320 | 221 |
-| XMC1, XMC2 | 61 | 66 | 52 |
-| XMD1 | 60 | 61 | 46 |
-| XMD2 | 62 | 68 | 55 |
-| XMP1, XMP2 | 60 | 62 | 62 |
-| XMR1, XMR2 | 63 | 64 | 63 |
-| XMPC1, XMPC2 | 145 | 205 | 78 |
-| fbdac XP1a to XP2d | 69 | 74 | 51 |
-| fbdac XQ1p, XQ1n | 96 | 159 | 48 |
-| fbdac XT1a to XT1h | 117 | 123 | 69 |
-| fbdac XK1p, XK1n | 301 | 270 | 99 |
+| XMN1a, XMN1b, XMN2a, XMN2b | 374 | 320 | 221 |
+| XMC1 | 62 | 66 | 52 |
+| XMC2 | 62 | 66 | 54 |
+| XMD1 | 61 | 61 | 46 |
+| XMD2 | 64 | 68 | 55 |
+| XMP1, XMP2 | 62 | 62 | 62 |
+| XMR1, XMR2 | 65 | 64 | 64 |
+| XMPC1, XMPC2 | 164 | 205 | 78 |
+| fbdac XP1a to XP2d | 71 | 74 | 51 |
+| fbdac XQ1p, XQ1n | 117 | 159 | 48 |
+| fbdac XT1a to XT1h | 124 | 123 | 69 |
+| fbdac XK1p, XK1n | 315 | 270 | 99 |
 
 Every device keeps 50 mV at ss_cold and sf_cold. At fs_hot two devices fall short in one case each, with the shunt at +60 mV and v1 at +0.3 V: XMD1 at the low end of its node (46 mV) and the DAC's PMOS cascode at the high end of the other (48 mV). The window at fs_hot is set by the floor of the stack, V_X + Vgs(MN) + Vds(MC) + Vds(MD), and by the DAC's PMOS stack at the top. MN's own Vds equals the other MN's Vgs, so its 221 mV of margin cannot be moved to the other devices without a level shift in the crossed line. The level shifts worked out by hand (a biased resistor, a PMOS follower, a biased diode) each put 10 to 45 nV/rtHz at MN's gate or did not track MN's Vgs over the skewed corners, and none was simulated. The DAC's cascode drop XRP was shortened from 92 to 70 um to move 10 mV from its units to its cascode.
 
 ## Noise by device
 
-The weights of the architecture's sixth rule are R_in + R_ind, about 20.5 kOhm, for a current into a C1 node, and one for a voltage at MN's gate. The table compares that count with the device shares of the noise bench at tt (schematic, input-referred, the chopped estimate of each device and its density at 1 kHz before chopping).
+The weights of the architecture's sixth rule are R_in + R_ind, about 20.5 kOhm, for a current into a C1 node, and one for a voltage at MN's gate. The table compares that count with the device shares of the noise bench at tt (schematic, input-referred, the chopped estimate of each device and its density at 1 kHz before chopping). The per-device columns were computed once from that run's raw file by a short study with the weights of scripts/measure_noise.py, not by the tested script, which prints the group totals only.
 
 | Device | Current | Count | Chopped estimate | At 1 kHz |
 |---|---|---|---|---|
