@@ -320,6 +320,7 @@ sign-off run are listed below.
 | fs_hot | 0.259 | 0.520 mV | -0.003 LSB |
 | tt, 30 mismatch samples | 0.235 to 0.293 | 0.510 to 0.554 mV | -0.130 to +0.115 LSB |
 
+The residuals hold at the supply and temperature at which the search ran.
 The residual of about 0.26 mV at the corners is half the LSB at an offset
 that lies on a code boundary. The circuit's own offset in the mismatch
 samples was -1.2 to +1.5 mV, and every sample still swept the whole span.
@@ -573,7 +574,10 @@ writing their records.
 
 In use, hold rst_n low until the supply and IBIAS are up, then release it
 with the clock running. Discard the bit stream until done rises. The trim
-holds until the next reset.
+holds until the next reset. A code found at one temperature and supply does
+not keep the input-referred offset within 0.4 mV once they have moved across
+their ranges (-40 to 85 C, 1.62 to 1.98 V), so after such a change the search
+must be run again by a reset.
 
 ## 13. Open items
 
