@@ -202,9 +202,7 @@ the same run are listed below.
 The whole `.ci/run` took 29.4 minutes of wall time on eight cores and printed
 ci cpu = 216.2 minutes (bash's times after `make test`, every waited-for process
 counted), against the 150 CPU-minutes that the landing limit on two cores
-needs and the 30 minutes of wall time that the plan aims at. A later
-`.ci/run` on revision 296f341, which changed only the datasheet's text, took
-33.9 minutes and printed ci cpu = 249.3 minutes. Both stand in
+needs and the 30 minutes of wall time that the plan aims at. Both stand in
 signoff/pending. One 288-cycle modulator transient took 542 s of one thread at
 tt with the buffer core and the DAC extracted (a modulator_dc run under
 /usr/bin/time, with other simulations beside it), against 715 s for the
@@ -597,7 +595,7 @@ signoff/pending with their best figures. No release is cut while they do.
 | chopper clock | not built | | ch and chb tied to the rails, next piece of work |
 | corner crossings | step 262 ns, leak1 -799 MOhm, modulator not run | | as buffer_settle and leak1 |
 | modulator transient time | 542 s of one thread | 4 minutes | the 20 ns step and reltol of 1e-4 that keep the comparator's decisions true |
-| CI CPU time | 249.3 CPU-minutes (33.9 minutes of wall time on eight cores, revision 296f341; 216.2 on 344ccd5) | 150 CPU-minutes | ten modulator and seven overload transients |
+| CI CPU time | 249.3 CPU-minutes (33.9 minutes of wall time on eight cores, `.ci/run` of revision 296f341) | 150 CPU-minutes | ten modulator and seven overload transients |
 
 ## 14. Files
 
